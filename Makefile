@@ -1,0 +1,32 @@
+HOLDOFF ?= 32
+PACE ?= 16
+
+BUILD := build
+SHIFTER_DIR := $(BUILD)/shifter
+SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
+SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
+
+.PHONY: all shifter clean FORCE
+
+all: shifter
+
+# SHIFTER
+shifter: $(SHIFTER_LIB)
+
+# Rewritten only when the parameters change, so a new HOLDOFF or PACE forces a rebuild.
+$(SHIFTER_DIR)/parameters: FORCE
+	@mkdir -p $(@D)
+	@echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE)" | cmp -s - $@ || echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE)" > $@
+
+# vlnggen names its output after the first argument ending in .v, so the
+# wrapper is linked under that suffix. Verilator still parses it as SystemVerilog.
+$(SHIFTER_LIB): $(SHIFTER_SOURCES) $(SHIFTER_DIR)/parameters
+	rm -rf $(SHIFTER_DIR)/lynx_shifter_cosim_obj_dir $@
+	ln -sf $(abspath rtl/lynx_shifter_cosim.sv) $(SHIFTER_DIR)/lynx_shifter_cosim.v
+	cd $(SHIFTER_DIR) && ngspice vlnggen -- -Wall -GHOLDOFF=$(HOLDOFF) -GPACE=$(PACE) \
+	  lynx_shifter_cosim.v $(abspath rtl/lynx_shifter.sv) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(SHIFTER_DIR)/vlnggen.log; echo "vlnggen produced no $@"; exit 1; }
+
+clean:
+	rm -rf $(BUILD)

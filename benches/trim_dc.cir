@@ -1,0 +1,33 @@
+* SUPPLY, REFERENCE AND TRIM
+vsupply vdd 0 {vdd}
+vref vref 0 1.2
+vtrim0 t0 0 {vdd*{trim0}}
+vtrim1 t1 0 {vdd*{trim1}}
+vtrim2 t2 0 {vdd*{trim2}}
+vtrim3 t3 0 {vdd*{trim3}}
+vtrim4 t4 0 {vdd*{trim4}}
+
+* FROZEN CODE
+* Two segments leave M0 near 2 mA at 5 mA, inside its range.
+vd1 d1 0 {vdd}
+vd2 d2 0 {vdd}
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+vd7 d7 0 0
+vd8 d8 0 0
+vd9 d9 0 0
+vd10 d10 0 0
+vd11 d11 0 0
+vd12 d12 0 0
+vd13 d13 0 0
+vd14 d14 0 0
+vd15 d15 0 0
+vd16 d16 0 0
+
+* REGULATOR AND LOAD
+xcore vdd 0 vout vg vint vfb vhi vlo ceil floor ib_amp t0 t1 t2 t3 t4
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
+xamp vdd 0 vref vfb vint vg ib_amp error_amp
+iload vout 0 5m

@@ -1,0 +1,36 @@
+.subckt error_amp VDD VSS VREF VFB VINT VG IBIAS
+
+* BIAS
+xnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 4 uA tail for each pair
+xnt1 TAIL1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt2 TAIL2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INPUT PAIRS
+* LVT with a long channel: leaves 0.3 V across the pair at 1.62 V and -20 C, and matches to 2 mV
+xm7 V1 VFB TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8 V1B VREF TAIL1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm9 V1 VHP TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm10 V1B VREF TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DIODE LOADS
+* LVT so that V1 sits 0.5 V under VDD at ss_cold
+xm11 V1 V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12 V1B V1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GAIN STAGE ON VG
+xm13 VG V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm14 ND V1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm15 ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm16 VG ND VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPENSATION
+* returned to VDD so that VG follows the supply
+xcc VG VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* VINT HIGH-PASS
+* 5 pF and 106 kOhm put the corner near 0.3 MHz
+xchp VINT VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrhp VHP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=114
+
+.ends error_amp

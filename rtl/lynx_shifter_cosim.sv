@@ -1,0 +1,26 @@
+// Single-vector wrapper of lynx_shifter for d_cosim under Verilator.
+
+module lynx_shifter_cosim #(
+  parameter int HOLDOFF = 32,
+  parameter int PACE    = 16
+) (
+  input  logic [6:0]  din,  // {floor, ceil, high, low, freeze, rst_n, clk}
+  output logic [15:0] code
+);
+
+  lynx_shifter #(
+    .SEGMENTS(16),
+    .HOLDOFF (HOLDOFF),
+    .PACE    (PACE)
+  ) shifter (
+    .clk   (din[0]),
+    .rst_n (din[1]),
+    .freeze(din[2]),
+    .low   (din[3]),
+    .high  (din[4]),
+    .ceil  (din[5]),
+    .floor (din[6]),
+    .code  (code)
+  );
+
+endmodule
