@@ -1,29 +1,49 @@
-HOLDOFF ?= 32
+HOLDOFF ?= 16
 PACE ?= 16
+STRIDE ?= 4
 
 BUILD := build
 SHIFTER_DIR := $(BUILD)/shifter
 SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
 
-.PHONY: all shifter clean FORCE
+.PHONY: all shifter divider test function signoff clean FORCE
 
-all: shifter
+all: shifter divider
+
+# MAIN JOB
+# the whole regulator from power-up through its loads, at the typical corner
+function: shifter
+	signoff sim signoff/lynx_rail.toml function --corner tt
+
+# TESTS
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lynx_rail.toml
+
+# DIVIDER
+# The netlist is generated and committed; this fails when the two disagree.
+divider:
+	@mkdir -p $(BUILD)
+	python3 scripts/gen_divider.py --output $(BUILD)/divider.spice
+	cmp $(BUILD)/divider.spice circuits/divider.spice
 
 # SHIFTER
 shifter: $(SHIFTER_LIB)
 
-# Rewritten only when the parameters change, so a new HOLDOFF or PACE forces a rebuild.
+# Rewritten only when the parameters change, so a new HOLDOFF, PACE or STRIDE forces a rebuild.
 $(SHIFTER_DIR)/parameters: FORCE
 	@mkdir -p $(@D)
-	@echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE)" | cmp -s - $@ || echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE)" > $@
+	@echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE)" | cmp -s - $@ || echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE)" > $@
 
 # vlnggen names its output after the first argument ending in .v, so the
 # wrapper is linked under that suffix. Verilator still parses it as SystemVerilog.
 $(SHIFTER_LIB): $(SHIFTER_SOURCES) $(SHIFTER_DIR)/parameters
 	rm -rf $(SHIFTER_DIR)/lynx_shifter_cosim_obj_dir $@
 	ln -sf $(abspath rtl/lynx_shifter_cosim.sv) $(SHIFTER_DIR)/lynx_shifter_cosim.v
-	cd $(SHIFTER_DIR) && ngspice vlnggen -- -Wall -GHOLDOFF=$(HOLDOFF) -GPACE=$(PACE) \
+	cd $(SHIFTER_DIR) && ngspice vlnggen -- -Wall -GHOLDOFF=$(HOLDOFF) -GPACE=$(PACE) -GSTRIDE=$(STRIDE) \
 	  lynx_shifter_cosim.v $(abspath rtl/lynx_shifter.sv) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(SHIFTER_DIR)/vlnggen.log; echo "vlnggen produced no $@"; exit 1; }

@@ -1,7 +1,5 @@
 Constant-gm bias start-up from an all-zero state
 
-.param vdd=1.8
-
 * SUPPLY RAMP
 Vsupply supply 0 PWL(0 0 1u {vdd})
 Rsupply supply vdd 4

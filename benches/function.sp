@@ -24,18 +24,19 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * LOAD
-iload vout 0 pwl(0 0 2u 0.5m 8u 0.5m 8.2u 5m 12u 5m 12.2u 10m)
+* The load draws nothing until the supply is up, as the receiver's front end would.
+iload vout 0 pwl(0 0 3u 0 3.5u 0.5m 6.5u 0.5m 6.7u 5m 11.5u 5m 11.7u 10m)
 cload vout 0 500p
 
 xdut vdd 0 vout vref clk rst_n freeze trim0 trim1 trim2 trim3 trim4 lynx_rail supply={vdd}
 
 .control
 set num_threads=1
-save v(vout) v(xdut.d1) v(xdut.d2) v(xdut.d4) v(xdut.d8) v(xdut.d12) v(xdut.d16) v(xdut.vg) v(xdut.ceil) v(xdut.floor) v(xdut.low) v(xdut.high)
-tran 1n 16u
-meas tran vout_light avg v(vout) from=7u to=8u
-meas tran vout_mid avg v(vout) from=11u to=12u
-meas tran vout_heavy avg v(vout) from=15u to=16u
+save v(vout) v(xdut.d1) v(xdut.d2) v(xdut.d4) v(xdut.d8) v(xdut.d12) v(xdut.d16) v(xdut.vg) v(xdut.vint) v(xdut.ceil) v(xdut.floor) v(xdut.low) v(xdut.high)
+tran 1n 16.5u
+meas tran vout_light avg v(vout) from=5.5u to=6.5u
+meas tran vout_mid avg v(vout) from=10.5u to=11.5u
+meas tran vout_heavy avg v(vout) from=15.5u to=16.5u
 echo "vout_settled = $&vout_light"
 echo "vout_settled = $&vout_mid"
 echo "vout_settled = $&vout_heavy"

@@ -62,6 +62,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let half = v(vdd) / 2
   if ceil_level < half and floor_level < half
     set in_range = 1
+    let replica_offset_mv = (v(vint) - v(vout)) * 1000
+    echo "replica_offset_mv = $&replica_offset_mv"
     alter vinj ac = 1
     alter iinj ac = 0
     ac dec 20 10k 1g

@@ -24,7 +24,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * LOAD
-iload vout 0 {iload}
+iload vout 0 0.5m
 cload vout 0 500p
 
 xdut vdd 0 vout vref clk rst_n freeze trim0 trim1 trim2 trim3 trim4 lynx_rail supply={vdd}
@@ -36,7 +36,7 @@ tran 1n 3u
 meas tran isupply avg i(vsupply) from=1u to=3u
 meas tran vout_mean avg v(vout) from=1u to=3u
 meas tran code_max max v(xdut.d1) from=1u to=3u
-let iq = (-isupply - {iload}) * 1e6
+let iq = (-isupply - 0.5e-3) * 1e6
 echo "iq_ua = $&iq"
 rusage time
 .endc

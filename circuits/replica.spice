@@ -30,18 +30,19 @@ xrint VINT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=82
 * Holds VINT at VOUT so that M4 to M6 see the same drop as M0 to M3. The integrator
 * is made slow against the high-pass corner of the amplifier's VINT input.
 xnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA tail from the 10 uA input
-xntail TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnin1 DIODE VINT TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnin2 SG VOUT TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpl1 DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpl2 SG DIODE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10 pF integrator
-xcs SG VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* sink with a diode below it, so the integrator's lowest output turns it off;
-* 60 um carries the 0.5 mA of all slices at ff_hot
-xsink VINT SG SD VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xsdeg SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 2 uA tail from the 10 uA input. The integrator slews at 0.1 V/us because a faster
+* VINT ramp, seen through the amplifier's high-pass input, offsets VOUT; LVT for
+* headroom at 1.62 V
+xntail TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnin1 DIODE VINT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnin2 SG VOUT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpl1 DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl2 SG DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 20 pF integrator
+xcs SG VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* sink; the integrator's lowest output, near 0.35 V, turns it off
+* 60 um carries the 0.5 mA of all slices at ff_hot, and l = 1 keeps its gm near 1 mS
+xsink VINT SG VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
 .ends replica
 

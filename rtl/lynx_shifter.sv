@@ -2,8 +2,9 @@
 
 module lynx_shifter #(
   parameter int SEGMENTS = 16,
-  parameter int HOLDOFF  = 32,  // reversal hold-off, cycles
-  parameter int PACE     = 16   // minimum spacing of flag-only moves, cycles
+  parameter int HOLDOFF  = 16,  // reversal hold-off, cycles
+  parameter int PACE     = 16,  // minimum spacing of flag-only moves, cycles
+  parameter int STRIDE   = 4    // minimum spacing of window moves, cycles
 ) (
   input  logic                clk,
   input  logic                rst_n,
@@ -17,31 +18,37 @@ module lynx_shifter #(
 
   localparam int HOLDOFF_BITS = $clog2(HOLDOFF + 1);
   localparam int PACE_BITS    = $clog2(PACE + 1);
+  localparam int STRIDE_BITS  = $clog2(STRIDE + 1);
 
   logic [HOLDOFF_BITS-1:0] holdoff_count;
   logic [PACE_BITS-1:0]    pace_count;
+  logic [STRIDE_BITS-1:0]  stride_count;
   logic                    last_add;  // direction of the last move
 
   // REQUESTS
-  logic add_request, remove_request;
-  logic add_paced, remove_paced;
+  logic window_add, window_remove, flag_add, flag_remove;
+  logic add_ready, remove_ready;
   logic add_held, remove_held;
   logic add, remove;
 
-  assign add_request    = low | ceil;
-  assign remove_request = high | floor;
+  // The window comparators see VOUT itself, so they win over the clamp flags, which
+  // lag while the amplifier recovers from a code step.
+  assign window_add    = low & ~high;
+  assign window_remove = high & ~low;
+  assign flag_add      = ceil & ~floor & ~low & ~high;
+  assign flag_remove   = floor & ~ceil & ~low & ~high;
 
-  assign add_paced    = ceil & ~low & (pace_count != 0);
-  assign remove_paced = floor & ~high & (pace_count != 0);
+  // Window moves wait out the comparator and segment latency, which would otherwise
+  // add several segments to one droop before VOUT turns.
+  assign add_ready    = window_add ? (stride_count == 0) : flag_add & (pace_count == 0);
+  assign remove_ready = window_remove ? (stride_count == 0) : flag_remove & (pace_count == 0);
 
   // Window and flag together override the hold-off against their direction.
   assign add_held    = (holdoff_count != 0) & ~last_add & ~(low & ceil);
   assign remove_held = (holdoff_count != 0) & last_add & ~(high & floor);
 
-  assign add    = ~freeze & add_request & ~remove_request & ~add_paced & ~add_held
-                  & ~code[SEGMENTS-1];
-  assign remove = ~freeze & remove_request & ~add_request & ~remove_paced & ~remove_held
-                  & code[0];
+  assign add    = ~freeze & add_ready & ~add_held & ~code[SEGMENTS-1];
+  assign remove = ~freeze & remove_ready & ~remove_held & code[0];
 
   // CODE AND TIMERS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,15 +56,18 @@ module lynx_shifter #(
       code          <= '0;
       holdoff_count <= '0;
       pace_count    <= '0;
+      stride_count  <= '0;
       last_add      <= 1'b0;
     end else if (add || remove) begin
       code          <= add ? {code[SEGMENTS-2:0], 1'b1} : {1'b0, code[SEGMENTS-1:1]};
       holdoff_count <= HOLDOFF_BITS'(HOLDOFF);
       pace_count    <= PACE_BITS'(PACE - 1);
+      stride_count  <= STRIDE_BITS'(STRIDE - 1);
       last_add      <= add;
     end else begin
       if (holdoff_count != 0) holdoff_count <= holdoff_count - 1'b1;
       if (pace_count != 0) pace_count <= pace_count - 1'b1;
+      if (stride_count != 0) stride_count <= stride_count - 1'b1;
     end
   end
 

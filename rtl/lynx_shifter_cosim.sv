@@ -1,8 +1,9 @@
 // Single-vector wrapper of lynx_shifter for d_cosim under Verilator.
 
 module lynx_shifter_cosim #(
-  parameter int HOLDOFF = 32,
-  parameter int PACE    = 16
+  parameter int HOLDOFF = 16,
+  parameter int PACE    = 16,
+  parameter int STRIDE  = 4
 ) (
   input  logic [6:0]  din,  // {floor, ceil, high, low, freeze, rst_n, clk}
   output logic [15:0] code
@@ -11,7 +12,8 @@ module lynx_shifter_cosim #(
   lynx_shifter #(
     .SEGMENTS(16),
     .HOLDOFF (HOLDOFF),
-    .PACE    (PACE)
+    .PACE    (PACE),
+    .STRIDE  (STRIDE)
   ) shifter (
     .clk   (din[0]),
     .rst_n (din[1]),

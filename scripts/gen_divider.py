@@ -22,8 +22,8 @@ WINDOW_PMOS_W = 0.42
 ISOLATION_W = 0.35
 ISOLATION_L = 20.0
 ISOLATION_COUNT = 10
-HOLD_CAP_SIDE = 22.3
-HOLD_CAP_COUNT = 2
+HOLD_CAP_TOTAL_PF = 2.0
+MIM_PF_PER_UM2 = 1.0 / 22.3 ** 2  # a 22.3 um square plate is 1 pF
 VFB_WIRE_CAP = "4f"
 FEEDFORWARD_SIDE = 14.0
 
@@ -130,7 +130,7 @@ def build():
         "* TAP ISOLATION",
         "* The hold capacitors load string nodes four units from the VFB tap, and through the",
         "* switch alone they pull VFB down from about 4 MHz. About 190 kOhm in series leaves a step",
-        "* of about 1 dB in VFB above 0.3 MHz and a window time constant near 0.5 us.",
+        "* of about 1 dB in VFB above 0.3 MHz.",
     ]
     for net in ("VHI", "VLO"):
         name = net.lower()
@@ -140,12 +140,20 @@ def build():
             out.append(f"XR{name}{i} {upper} {lower} VSS sky130_fd_pr__res_high_po "
                        f"w={ISOLATION_W:g} l={ISOLATION_L:g} $ narrow, about 19 kOhm a piece")
 
-    out += ["", "* KICKBACK HOLD"]
-    # The kit's mult only scales the mismatch of a MIM capacitor, so the plates are repeated.
-    for net in ("VHI", "VLO"):
-        for plate in range(HOLD_CAP_COUNT):
-            out.append(f"Xc{net.lower()}{plate} {net} VSS sky130_fd_pr__cap_mim_m3_1 "
-                       f"w={HOLD_CAP_SIDE:g} l={HOLD_CAP_SIDE:g} $ 1 pF, two make 2 pF against kickback")
+    out += [
+        "",
+        "* KICKBACK HOLD",
+        "* Each window tap holds 2 pF against the comparator's kickback, split between VOUT and",
+        "* VSS in the tap's own ratio at code 16. Above the isolation corner the tap then follows",
+        "* VOUT by capacitive division at once, and the string sets only its DC level.",
+    ]
+    for net, units in (("VHI", FEEDBACK_BASE - WINDOW_UNITS + 16), ("VLO", FEEDBACK_BASE + WINDOW_UNITS + 16)):
+        upper_pf = HOLD_CAP_TOTAL_PF * units / UNITS
+        lower_pf = HOLD_CAP_TOTAL_PF - upper_pf
+        for plate, (other, value) in enumerate((("VOUT", upper_pf), ("VSS", lower_pf))):
+            side = (value / MIM_PF_PER_UM2) ** 0.5
+            out.append(f"Xc{net.lower()}{plate} {net} {other} sky130_fd_pr__cap_mim_m3_1 "
+                       f"w={side:.3g} l={side:.3g} $ {value:.2f} pF to {other}")
 
     out += [".ends divider", ""]
     return "\n".join(out)

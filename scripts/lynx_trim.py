@@ -127,8 +127,8 @@ def fill_code(template, code):
     return text
 
 
-def run_ngspice(deck_text, deck_path, name, cwd=None):
-    """Run one batch ngspice deck and return the value of measurement `name`."""
+def run_deck(deck_text, deck_path, purpose, cwd=None):
+    """Run one batch ngspice deck and return its standard output once it is trusted."""
     deck_path = Path(deck_path)
     deck_path.write_text(deck_text)
     log_path = deck_path.with_suffix(".log")
@@ -136,24 +136,30 @@ def run_ngspice(deck_text, deck_path, name, cwd=None):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=cwd, capture_output=True,
                                 text=True, timeout=NGSPICE_TIMEOUT)
     except FileNotFoundError as error:
-        raise TrimError(f"ngspice cannot be started ({error}), so {name} is not measured") from error
+        raise TrimError(f"ngspice cannot be started ({error}), so {purpose} is not measured") from error
     except subprocess.TimeoutExpired as error:
-        raise TrimError(f"ngspice timed out on {deck_path}, so {name} is not measured") from error
+        raise TrimError(f"ngspice timed out on {deck_path}, so {purpose} is not measured") from error
 
     output = result.stdout + "\n" + result.stderr
     log_path.write_text(output)
     if result.returncode != 0:
         raise TrimError(f"ngspice exited with status {result.returncode} on {deck_path} "
-                        f"before {name} was measured (log in {log_path})")
+                        f"before {purpose} was measured (log in {log_path})")
     lowered = output.lower()
     for marker in FATAL_MARKERS:
         if marker in lowered:
-            raise TrimError(f"ngspice reported '{marker}' on {deck_path}, so {name} "
+            raise TrimError(f"ngspice reported '{marker}' on {deck_path}, so {purpose} "
                             f"is not trusted (log in {log_path})")
+    return result.stdout
+
+
+def run_ngspice(deck_text, deck_path, name, cwd=None):
+    """Run one batch ngspice deck and return the value of measurement `name`."""
+    stdout = run_deck(deck_text, deck_path, name, cwd)
     try:
-        return parse_measurement(result.stdout, name)
+        return parse_measurement(stdout, name)
     except TrimError as error:
-        raise TrimError(f"{error} (deck {deck_path}, log in {log_path})") from error
+        raise TrimError(f"{error} (deck {deck_path}, log in {Path(deck_path).with_suffix('.log')})") from error
 
 
 # PROCEDURE

@@ -7,10 +7,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "shifter_cosim.sp"
 LIBRARY = ROOT / "build" / "shifter" / "lynx_shifter_cosim.so"
-HOLDOFF = 32
+HOLDOFF = 16
 PACE = 16
-SAMPLES = 333  # one every 10 ns from 0 to 3320 ns
+STRIDE = 4
+SAMPLES = 405  # one every 10 ns from 0 to 4040 ns
 SEGMENTS = 16
+RESET_FALLS = (373, 380)  # rst_n falls 1 ns after these edges
 
 SAMPLE_LINE = re.compile(r"^sample (\d+) code (\S+)\s*$")
 FAILURE_TEXT = ("Cannot open", "failed to load", "Error", "can't find model")
@@ -38,7 +40,8 @@ def parse_trace(text):
 @pytest.fixture(scope="module")
 def counts(tmp_path_factory):
     build = subprocess.run(
-        ["make", "-C", str(ROOT), "shifter", f"HOLDOFF={HOLDOFF}", f"PACE={PACE}"],
+        ["make", "-C", str(ROOT), "shifter",
+         f"HOLDOFF={HOLDOFF}", f"PACE={PACE}", f"STRIDE={STRIDE}"],
         capture_output=True, text=True, timeout=600,
     )
     assert build.returncode == 0, build.stdout + build.stderr
@@ -71,6 +74,12 @@ def moves(counts, first, last):
             if after(counts, edge) != after(counts, edge - 1)]
 
 
+def stretches():
+    """(first, last) edges of each run free of a reset."""
+    bounds = [0, *RESET_FALLS, SAMPLES - 2]
+    return [(bounds[index] + 1, bounds[index + 1] - 1) for index in range(len(bounds) - 1)]
+
+
 # DECODING
 def test_decode_accepts_thermometer_codes():
     assert decode(0.0) == 0
@@ -92,81 +101,108 @@ def test_parse_rejects_missing_samples():
 
 # SHIFTER BEHAVIOUR
 def test_one_step_per_edge_at_most(counts):
-    steps = [abs(after(counts, edge) - after(counts, edge - 1)) for edge in range(1, SAMPLES - 1)]
-    assert max(steps[:309]) == 1 and max(steps[310:]) == 1  # edge 310 sees the reset
+    jumps = [edge for edge in range(1, SAMPLES - 1) if edge not in RESET_FALLS
+             and abs(after(counts, edge) - after(counts, edge - 1)) > 1]
+    assert jumps == []
+
+
+def test_moves_at_least_stride_apart(counts):
+    for first, last in stretches():
+        edges = [edge for edge, _ in moves(counts, first, last)]
+        gaps = [later - earlier for earlier, later in zip(edges, edges[1:])]
+        assert gaps and min(gaps) >= STRIDE, edges
 
 
 def test_reset_to_zero(counts):
     assert counts[:6] == [0] * 6
-    assert after(counts, 309) == 4
 
-    # rst_n falls at 3106 ns and sample 311 is taken at 3110 ns, before the next edge.
-    assert counts[311] == 0
+    # The sample 4 ns after each fall precedes the next edge, so only an asynchronous clear shows.
+    assert [after(counts, edge - 1) for edge in RESET_FALLS] == [4, 2]
+    assert [after(counts, edge) for edge in RESET_FALLS] == [0, 0]
 
-    # low is asserted during reset and ignored
-    assert moves(counts, 311, 320) == []
-
-
-def test_reset_clears_holdoff(counts):
-    # The last remove was at edge 298, so an add at 321 is legal only after a reset.
-    assert moves(counts, 321, 330) == [(321, 1), (322, 2)]
+    # low, then ceil, asserted during reset and ignored
+    assert [after(counts, edge + 1) for edge in RESET_FALLS] == [0, 0]
 
 
-def test_adds_on_low(counts):
-    assert moves(counts, 5, 20) == [(edge, edge - 4) for edge in range(5, 21)]
+def test_reset_clears_holdoff_and_stride(counts):
+    # The last remove was at edge 372, so an add on low at 375 needs both timers cleared.
+    assert moves(counts, 374, 379) == [(375, 1), (375 + STRIDE, 2)]
+
+
+def test_reset_clears_pace(counts):
+    # The last add was at edge 379, so an add on ceil alone at 382 needs the pace timer cleared.
+    assert moves(counts, 381, SAMPLES - 2) == [(382, 1), (382 + PACE, 2)]
+
+
+def test_adds_on_low_every_stride(counts):
+    assert moves(counts, 1, 65) == [(5 + STRIDE * step, step + 1) for step in range(SEGMENTS)]
 
 
 def test_saturates_at_full_code(counts):
-    assert [after(counts, edge) for edge in range(20, 25)] == [SEGMENTS] * 5
+    # low stays asserted past edge 69, where the stride has run out
+    assert [after(counts, edge) for edge in range(65, 71)] == [SEGMENTS] * 6
 
 
 def test_reversal_holdoff_blocks_remove(counts):
-    assert moves(counts, 21, 31) == []
+    assert moves(counts, 66, 74) == []
 
 
 def test_high_with_floor_overrides_add_holdoff(counts):
-    assert moves(counts, 32, 36) == [(32, 15), (33, 14), (34, 13), (35, 12), (36, 11)]
+    # last add at edge 65, hold-off through 81
+    assert moves(counts, 75, 87) == [(75 + STRIDE * step, 15 - step) for step in range(4)]
 
 
 def test_holdoff_restarts_after_override(counts):
-    assert moves(counts, 37, 43) == []
+    assert moves(counts, 88, 97) == []
 
 
 def test_low_with_ceil_overrides_remove_holdoff(counts):
-    assert moves(counts, 44, 45) == [(44, 12), (45, 13)]
+    # The last remove at edge 87 holds adds through 103. The override still waits out the
+    # stride after its own add, so edges 99 to 101 stay put.
+    assert moves(counts, 98, 101) == [(98, 13)]
 
 
 def test_hold_on_add_and_remove(counts):
-    assert moves(counts, 46, 50) == []
+    assert moves(counts, 102, 121) == []
 
 
 def test_freeze(counts):
-    assert moves(counts, 51, 56) == []
-    assert moves(counts, 57, 58) == [(57, 14), (58, 15)]
+    assert moves(counts, 122, 126) == []
+    assert moves(counts, 127, 130) == [(127, 14)]
 
 
 def test_holdoff_length_and_removes_on_high(counts):
-    # last add at edge 58
-    first_remove = 58 + HOLDOFF + 1
-    assert moves(counts, 59, first_remove - 1) == []
-    assert moves(counts, first_remove, first_remove + 14) == [
-        (first_remove + step, 14 - step) for step in range(15)
+    # last add at edge 127
+    first_remove = 127 + HOLDOFF + 1
+    assert moves(counts, 128, first_remove - 1) == []
+    assert moves(counts, first_remove, 196) == [
+        (first_remove + STRIDE * step, 13 - step) for step in range(14)
     ]
 
 
 def test_saturates_at_zero(counts):
-    assert [after(counts, edge) for edge in range(105, 111)] == [0] * 6
+    assert [after(counts, edge) for edge in range(196, 206)] == [0] * 10
 
 
 def test_ceil_alone_is_paced(counts):
-    # Window adds at 190 to 192 are not paced, and restart the pace timer.
-    assert moves(counts, 111, 249) == [
-        (140, 1), (140 + PACE, 2), (140 + 2 * PACE, 3), (140 + 3 * PACE, 4),
-        (190, 5), (191, 6), (192, 7), (192 + PACE, 8),
-    ]
+    assert moves(counts, 197, 268) == [(220 + PACE * step, step + 1) for step in range(4)]
+
+
+def test_window_add_after_flag_add_waits_out_stride(counts):
+    assert moves(counts, 269, 287) == [(268 + STRIDE * step, step + 4) for step in range(1, 5)]
+
+
+def test_window_add_restarts_pace(counts):
+    assert moves(counts, 288, 319) == [(284 + PACE, 9)]
 
 
 def test_floor_alone_is_paced(counts):
-    assert moves(counts, 250, 309) == [
-        (250, 7), (250 + PACE, 6), (250 + 2 * PACE, 5), (250 + 3 * PACE, 4),
-    ]
+    assert moves(counts, 301, 352) == [(320 + PACE * step, 8 - step) for step in range(3)]
+
+
+def test_window_remove_after_flag_remove_waits_out_stride(counts):
+    assert moves(counts, 353, 358) == [(352 + STRIDE, 5)]
+
+
+def test_window_remove_restarts_pace(counts):
+    assert moves(counts, 359, RESET_FALLS[0] - 1) == [(356 + PACE, 4)]

@@ -23,46 +23,61 @@ xshifter clk rst_n freeze low high ceil floor
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 shifter_digital supply={supply}
 
 * CLOCK AND RESET
+* Each reset falls 1 ns after a clock edge, so the sample 4 ns later shows an
+* asynchronous clear before the next edge can clock one in.
 vthreshold threshold 0 {supply/2}
 vclk clk 0 pulse(0 {supply} 5n 100p 100p 4.9n 10n)
-vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {supply} 3106n {supply} 3106.1n 0 3200n 0 3200.1n {supply})
+vrst_n rst_n 0 pwl(
++ 0 0 20n 0 20.1n {supply} 3736n {supply}
++ 3736.1n 0 3750n 0 3750.1n {supply} 3806n {supply}
++ 3806.1n 0 3820n 0 3820.1n {supply})
 
 * REQUESTS
 * Each input changes at a multiple of 10 ns, half a period before the clock edge.
 vlow low 0 pwl(
-+ 0 0 50n 0 50.1n {supply} 250n {supply}
-+ 250.1n 0 400n 0 400.1n {supply} 430n {supply}
-+ 430.1n 0 440n 0 440.1n {supply} 460n {supply}
-+ 460.1n 0 470n 0 470.1n {supply} 500n {supply}
-+ 500.1n 0 510n 0 510.1n {supply} 560n {supply}
-+ 560.1n 0 570n 0 570.1n {supply} 590n {supply}
-+ 590.1n 0 1900n 0 1900.1n {supply} 1930n {supply}
-+ 1930.1n 0 3120n 0 3120.1n {supply} 3190n {supply}
-+ 3190.1n 0 3210n 0 3210.1n {supply} 3230n {supply}
-+ 3230.1n 0)
++ 0 0 50n 0 50.1n {supply} 710n {supply}
++ 710.1n 0 920n 0 920.1n {supply} 970n {supply}
++ 970.1n 0 980n 0 980.1n {supply} 1020n {supply}
++ 1020.1n 0 1160n 0 1160.1n {supply} 1200n {supply}
++ 1200.1n 0 1220n 0 1220.1n {supply} 1310n {supply}
++ 1310.1n 0 2690n 0 2690.1n {supply} 2880n {supply}
++ 2880.1n 0 3740n 0 3740.1n {supply} 3800n {supply}
++ 3800.1n 0 4100n 0 4100.1n {supply} 4420n {supply}
++ 4420.1n 0 4660n 0 4660.1n {supply} 4880n {supply}
++ 4880.1n 0 5210n 0 5210.1n {supply} 5450n {supply}
++ 5450.1n 0)
 vhigh high 0 pwl(
-+ 0 0 260n 0 260.1n {supply} 310n {supply}
-+ 310.1n 0 320n 0 320.1n {supply} 370n {supply}
-+ 370.1n 0 470n 0 470.1n {supply} 500n {supply}
-+ 500.1n 0 850n 0 850.1n {supply} 1110n {supply}
-+ 1110.1n 0)
++ 0 0 710n 0 710.1n {supply} 880n {supply}
++ 880.1n 0 1160n 0 1160.1n {supply} 1200n {supply}
++ 1200.1n 0 1310n 0 1310.1n {supply} 2060n {supply}
++ 2060.1n 0 3530n 0 3530.1n {supply} 3590n {supply}
++ 3590.1n 0 4420n 0 4420.1n {supply} 4660n {supply}
++ 4660.1n 0 5210n 0 5210.1n {supply} 5410n {supply}
++ 5410.1n 0)
 vceil ceil 0 pwl(
-+ 0 0 440n 0 440.1n {supply} 460n {supply}
-+ 460.1n 0 1400n 0 1400.1n {supply} 2160n {supply}
-+ 2160.1n 0)
++ 0 0 980n 0 980.1n {supply} 1020n {supply}
++ 1020.1n 0 2200n 0 2200.1n {supply} 3040n {supply}
++ 3040.1n 0 3810n 0 3810.1n {supply} 4020n {supply}
++ 4020.1n 0 4420n 0 4420.1n {supply} 4660n {supply}
++ 4660.1n 0 5010n 0 5010.1n {supply} 5310n {supply}
++ 5310.1n 0)
 vfloor floor 0 pwl(
-+ 0 0 320n 0 320.1n {supply} 370n {supply}
-+ 370.1n 0 2500n 0 2500.1n {supply} 3010n {supply}
-+ 3010.1n 0)
++ 0 0 750n 0 750.1n {supply} 880n {supply}
++ 880.1n 0 3200n 0 3200.1n {supply} 3730n {supply}
++ 3730.1n 0 4100n 0 4100.1n {supply} 4420n {supply}
++ 4420.1n 0 4660n 0 4660.1n {supply} 4880n {supply}
++ 4880.1n 0 5010n 0 5010.1n {supply} 5210n {supply}
++ 5210.1n 0 5310n 0 5310.1n {supply} 5410n {supply}
++ 5410.1n 0)
 vfreeze freeze 0 pwl(
-+ 0 0 510n 0 510.1n {supply} 560n {supply}
-+ 560.1n 0)
++ 0 0 1220n 0 1220.1n {supply} 1270n {supply}
++ 1270.1n 0)
 
 .option noinit
 
 .control
 set num_threads=1
-tran 10n 3320n
+tran 10n 5500n
 
 * CODE SAMPLES
 * linearize samples every 10 ns, half a period after each edge, where the code is settled.
