@@ -31,6 +31,7 @@ else
   print settle_us
   print ib_amp_ua
 end
+rusage time
 .endc
 
 .end

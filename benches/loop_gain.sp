@@ -4,7 +4,9 @@ Lynx-rail enhancer loop gain, broken at VG, at every in-range code
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
-vref vref 0 1.2
+vref_src vref_src 0 1.2
+rref vref_src vref 1k
+cref vref 0 10p
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0

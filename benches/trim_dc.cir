@@ -1,6 +1,7 @@
 * SUPPLY, REFERENCE AND TRIM
 vsupply vdd 0 {vdd}
-vref vref 0 1.2
+vref_src vref_src 0 1.2
+rref vref_src vref 1k
 vtrim0 t0 0 {vdd*{trim0}}
 vtrim1 t1 0 {vdd*{trim1}}
 vtrim2 t2 0 {vdd*{trim2}}

@@ -32,9 +32,10 @@ xm16 VG ND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58
 xcc VG VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * VINT HIGH-PASS
-* 5 pF and 32 kOhm put the corner near 1 MHz, so the offset that a code step leaves
-* through the replica decays within about 0.2 us
+* 5 pF and 16 kOhm put the corner near 2 MHz. A code step, or the VINT servo's slew,
+* reaches VOUT through this input as an offset of the time constant times the slope
+* of VINT, so the corner sits high and that offset stays under 10 mV.
 xchp VINT VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrhp VHP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=34
+xrhp VHP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
 
 .ends error_amp

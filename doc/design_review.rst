@@ -107,13 +107,16 @@ Second review
      - breaks PSR at 10 mA, ss_cold
      - The servo compares VINT with VOUT, so M4 to M6 see the drop of the devices
        they copy.
-     - ``replica_match`` prints VINT minus VOUT at 10 mA
+     - project row ``replica_drop_match`` (``loop_gain`` prints VINT minus VOUT at every
+       in-range code at 10 mA)
    * - S2
      - At ff_hot and light load a small fast step trips LOW, one segment adds more
        than the load, and HIGH is ignored during the hold-off, so VOUT heads for VDD.
      - VOUT far above its window
-     - HIGH together with FLOOR overrides the hold-off in the shifter.
-     - shifter co-simulation test (pytest); ``light_step`` at ff_hot
+     - HIGH together with FLOOR overrides the hold-off in the shifter, and a window
+       request wins over the opposite clamp flag.
+     - shifter co-simulation test (pytest); project row ``light_step_vout_max``
+       (``regulation`` steps 0.5 to 1 mA in 10 ns at every corner)
    * - S3
      - A load that returns just after its release finds adds blocked by the hold-off,
        and VOUT collapses before the ceiling is passed by much.

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpu_time  # noqa: E402
 import lynx_trim as trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,12 +51,13 @@ def main():
     for mean in means:
         print(f"vout_mean = {mean:.5f}")
     print(f"step_vout_max = {step_peak:.5f}")
+    print(f"cpu_s = {cpu_time.analysis_seconds(stdout):.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (trim.TrimError, OSError) as error:
+    except (trim.TrimError, cpu_time.CpuTimeError, OSError) as error:
         print(f"regulation_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,7 @@ LIBRARY = ROOT / "build" / "shifter" / "lynx_shifter_cosim.so"
 HOLDOFF = 16
 PACE = 16
 STRIDE = 4
-SAMPLES = 405  # one every 10 ns from 0 to 4040 ns
+SAMPLES = 551  # one every 10 ns from 0 to 5500 ns
 SEGMENTS = 16
 RESET_FALLS = (373, 380)  # rst_n falls 1 ns after these edges
 
@@ -131,7 +131,7 @@ def test_reset_clears_holdoff_and_stride(counts):
 
 def test_reset_clears_pace(counts):
     # The last add was at edge 379, so an add on ceil alone at 382 needs the pace timer cleared.
-    assert moves(counts, 381, SAMPLES - 2) == [(382, 1), (382 + PACE, 2)]
+    assert moves(counts, 381, 409) == [(382, 1), (382 + PACE, 2)]
 
 
 def test_adds_on_low_every_stride(counts):
@@ -162,7 +162,8 @@ def test_low_with_ceil_overrides_remove_holdoff(counts):
     assert moves(counts, 98, 101) == [(98, 13)]
 
 
-def test_hold_on_add_and_remove(counts):
+def test_low_with_high_holds(counts):
+    # low and high from edge 116, after the hold-off from the add at 98 has run out
     assert moves(counts, 102, 121) == []
 
 
@@ -206,3 +207,37 @@ def test_window_remove_after_flag_remove_waits_out_stride(counts):
 
 def test_window_remove_restarts_pace(counts):
     assert moves(counts, 359, RESET_FALLS[0] - 1) == [(356 + PACE, 4)]
+
+
+# WINDOW OVER FLAGS
+def test_low_with_floor_adds_every_stride(counts):
+    # The add at edge 398 leaves every timer clear by 410.
+    assert moves(counts, 402, 441) == [(410 + STRIDE * step, step + 3) for step in range(8)]
+
+
+def test_high_with_ceil_waits_out_add_holdoff(counts):
+    # ceil is no override for a remove, so the hold-off after the add at 438 runs in full.
+    first_remove = 438 + HOLDOFF + 1
+    assert moves(counts, 442, 465) == [
+        (first_remove + STRIDE * step, 9 - step) for step in range(3)
+    ]
+
+
+def test_low_with_floor_waits_out_remove_holdoff(counts):
+    # last remove at edge 463
+    first_add = 463 + HOLDOFF + 1
+    assert moves(counts, 466, 500) == [(first_add, 8), (first_add + STRIDE, 9)]
+
+
+def test_ceil_with_floor_holds(counts):
+    # hold-off and pace from the add at 484 run out by edge 501
+    assert moves(counts, 501, 520) == []
+
+
+def test_low_with_high_holds_over_either_flag(counts):
+    # ceil joins through edge 530, floor from 531
+    assert moves(counts, 521, 540) == []
+
+
+def test_low_alone_adds_after_holds(counts):
+    assert moves(counts, 541, SAMPLES - 2) == [(541, 10)]

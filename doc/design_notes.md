@@ -37,3 +37,23 @@ A pfet_01v8 of w = 0.42 um and l = 20 um stops ngspice at ss with a negative Pcl
 ## Shifter build
 
 vlnggen only picks up source names ending in `.v` and exits 0 when Verilator fails. The Makefile links the wrapper under a `.v` name, deletes the old shared object first and treats a missing output as a failure.
+
+## Load step collapsed VOUT
+
+The first 0.5 to 10 mA step at tt drove VOUT below zero. Three causes stacked up:
+
+- The window taps sat behind 190 kOhm and 2 pF, so LOW and HIGH saw VOUT 0.4 us late. The hold capacitance is now split between VOUT and VSS in the tap's own ratio, so the taps follow VOUT at once by capacitive division and the string sets only their DC level.
+- The shifter added one segment every cycle while LOW stayed asserted, so a droop ended with eight segments too many, and the 320 ns hold-off that followed each removal then blocked the adds that the rising load needed. Window moves now come at most every 4 cycles (STRIDE), the hold-off is 16 cycles, and a window request wins over the opposite clamp flag (LOW with FLOOR adds).
+- VG slewed at 0.3 V/us, so M0 never reached its ceiling within a droop. The gain stage now runs four times the load current, and the input pairs were made long and narrow (w 2 um, l 4 um) so that the extra current buys slew rate without raising the crossover past the margin. The worst margin at tt went from 62 to 48 degrees.
+
+## Replica step on a code change
+
+Turning a slice on lifts VINT by the slice current times Rint in parallel with the slices, up to 0.4 V from code 0 to code 1, well before VOUT moves through its 500 pF. Through the high-pass input the amplifier reads this as VOUT being high and pushes M0 to its floor. With the corner at 0.3 MHz the offset took a microsecond to decay and VOUT fell to 0.9 V. The corner is now near 2 MHz, which shortens the decay to about 0.1 us at the cost of about 7 dB of the replica's gain at 1 MHz.
+
+A VINT servo that slews fast makes the same error in another way: its ramp, differentiated by the high-pass input, offsets VOUT by the high-pass time constant times the ramp rate. With the corner at 1 MHz and the servo at 0.3 V/us this held VOUT 40 mV high at 5 mA, and the shifter removed the segments that the load needed. The servo integrator now slews at 0.1 V/us and the corner is at 2 MHz, which keeps that offset under 10 mV. VINT then takes a few microseconds to settle after a large code change, and during that time the replica path is partly lost and the loop runs on the VFB pair alone.
+
+A longer reversal hold-off (40 cycles instead of 16) was tried against the code toggling between one and two segments at 5 mA, and changed the settled mean by less than 1 mV, so the hold-off stays at 16.
+
+## Ceiling flag late
+
+At 5 mA with code 0 the CEIL flag stayed low although M0 carried 5 mA. The cascode bias diode runs at 2 uA, and the ceiling cascodes of the same width ran at 20 uA, so their gate-source drop was 0.2 V larger and the copies' drains sat 0.2 V above VOUT. The copies then had only 0.2 V across them and tripped late. The two ceiling cascodes are now ten times wider, which matches the current density at the trip point, and CEIL now trips between 3.0 and 3.6 mA at tt.
