@@ -65,7 +65,8 @@ First review
      - breaks the trim row and the window
      - 304 equal res_high_po units, VFB at unit 254 + code, window taps four units
        either side, 2 pF on each window tap behind 190 kOhm.
-     - ``trim``; divider scratch bench at three corners
+     - ``trim``; a DC run of the divider alone at tt, ss_cold and ff_hot (taps within
+       3 uV of the ideal ratio at codes 0, 16 and 31), not kept as a bench
    * - R8
      - A five-deep gate tree on the VFB tap puts a pole inside the crossover at
        ss_cold.
@@ -90,6 +91,10 @@ First review
 
 Second review
 -------------
+
+These cases came from reading the plan, with nothing simulated. S1 and S2 were then
+run on the schematic as rows of the project's own configuration, and S3 on the shifter
+alone. S4 and S5 were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +139,7 @@ Second review
      - Raising the remove request to 0.8 mA of M0 makes the code toggle at ff_hot
        when the ceiling less one segment falls under it.
      - endless code toggling
-     - The design keeps the remove request at the floor flag (0.3 mA). A budget row
-       on ceiling less segment against the remove threshold is still to come.
+     - The design never took the 0.8 mA option: the remove request is the floor flag
+       at 0.3 mA. The budget row on ceiling less segment against the remove threshold
+       is still to come.
      - listed in ``signoff/pending``

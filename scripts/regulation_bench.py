@@ -16,8 +16,8 @@ LOAD_WINDOWS = ("vout_light", "vout_mid", "vout_heavy")
 
 def typical_header(text):
     """The corner's header at 1.8 V and 27 C, where the production trim is found."""
-    text, temps = re.subn(r"^\.temp\s+\S+\s*$", ".temp 27", text, flags=re.MULTILINE)
-    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=1.8", text, flags=re.MULTILINE)
+    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", ".temp 27", text, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", ".param vdd=1.8", text, flags=re.MULTILINE)
     if temps != 1 or supplies != 1:
         raise trim.TrimError("the header does not hold exactly one .temp and one .param vdd line")
     return text

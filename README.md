@@ -50,9 +50,30 @@ This is the first cut on transistors: every analog block is a schematic, the shi
 
 ## Results
 
-Figures are from the schematic (no layout exists yet), from `signoff run signoff/lynx_rail.toml` as CI runs it, at tt unless a corner is named. The full table of every row at every corner is the run's `spec/table.md`.
+Every figure comes from the schematic (no layout exists yet), in the full run of `signoff run signoff/lynx_rail.toml` that CI makes, at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Specification | Result (schematic) | Where | Status |
+|---|---|---|---|---|
+| Whole circuit from power-up, settled VOUT at 0.5, 5, 10 mA, tt | 1.31 to 1.39 V | 1.361 to 1.367 V | `function`, tt | met |
+| Same at every corner | 1.31 to 1.39 V | 1.350 to 1.392 V | `function`, ff_hot 0.5 mA | missed by 1.6 mV |
+| Phase margin, 50 pF to 2 nF, 0.5 to 10 mA, every in-range code | at least 45 deg | 50.7 deg | `loop_gain`, ss_cold 50 pF 0.5 mA | met |
+| PSR at 1 MHz, loop running | at most -25 dB | -19.2 to -5.7 dB | `psr`, ss_cold 10 mA | missed |
+| PSR at 1 MHz, code frozen | at most -25 dB | -19.3 to -1.9 dB | `psr`, ss_cold 10 mA | missed |
+| PSR at 10 MHz, code frozen (stretch) | at most -20 dB | -28.8 to -1.9 dB | `psr`, ss_cold 10 mA | missed |
+| Minimum VOUT, 0.5 to 10 mA in 1 us | at least 1.25 V | 1.014 V | `load_step`, tt | missed (met at ss_cold, 1.300 V) |
+| Mean VOUT with the code found at 1.8 V and 27 C kept | 1.31 to 1.39 V | 1.340 to 1.377 V | `regulation`, ff_hot | met |
+| Setpoint error after trim, 20 mismatch samples | within 10 mV | -2.2 to +2.4 mV | `trim`, tt | met |
+| Setpoint error before trim (code 16) | printed | -16.7 to +33.1 mV | `trim`, tt | |
+| Quiescent current at 0.5 mA | at most 320 uA | 191.8 uA | `quiescent`, tt | met |
+| Bias start-up from all-zero | at most 10 us | 0.23 us | `bias_startup`, ss_cold | met |
+| VINT less VOUT at 10 mA (project row) | within 40 mV | -33.7 mV | `loop_gain`, ff_hot | met |
+| Maximum VOUT after a fast 0.5 to 1 mA step (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
+| Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
+| Shifter testbench, reset test, flow slack and routing | | | | not built |
+
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+
+![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
 
 ## Trim procedure
 

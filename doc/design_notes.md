@@ -57,3 +57,11 @@ A longer reversal hold-off (40 cycles instead of 16) was tried against the code 
 ## Ceiling flag late
 
 At 5 mA with code 0 the CEIL flag stayed low although M0 carried 5 mA. The cascode bias diode runs at 2 uA, and the ceiling cascodes of the same width ran at 20 uA, so their gate-source drop was 0.2 V larger and the copies' drains sat 0.2 V above VOUT. The copies then had only 0.2 V across them and tripped late. The two ceiling cascodes are now ten times wider, which matches the current density at the trip point, and CEIL now trips between 3.0 and 3.6 mA at tt.
+
+## Start-up overshoot
+
+From the all-zero state VOUT rises to 1.63 V at tt before the loop takes hold (see the function plot), with FLOOR and HIGH asserted and the code already at 0. M0's floor clamp keeps 0.2 mA flowing into a load that draws nothing until the supply is up, and only the divider's 10 uA pulls VOUT back. The function bench lets the load start at 3 us, as the receiver's front end would, and the settled figures are taken well after. The overshoot is recorded here and is not yet bounded by a row.
+
+## PSR at 1 MHz, first attempt
+
+The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -1.9 dB at ss_cold frozen, against -25 dB. At 0.5 mA it reaches -18.6 dB at tt. Two choices made for the transient behaviour cost PSR. The high-pass corner on the replica input moved from 0.3 MHz to 2 MHz, which cut the 0.5 mA figure from -22.7 to -18.6 dB at tt, and the amplifier is a single-pole stage whose unity gain is set by the worst phase margin (50.7 degrees at ss_cold, 50 pF, 0.5 mA). At 10 mA, with M0 near its floor, the loop gain at 1 MHz is then far short of what the rows need. The next attempt shapes the amplifier with a pole-zero pair between 1 and 5 MHz, as the plan foresaw, and measures PSR at the lowest and highest in-range codes.

@@ -1,0 +1,38 @@
+# Lynx-rail datasheet (first cut)
+
+Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, in the full sign-off run of `signoff/lynx_rail.toml`; no layout is drawn yet, so none is extracted. The table of every row at every corner is in the README.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Input supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Load current | 0.5 | | 10 | mA |
+| Load capacitance | 0.05 | 0.5 | 2 | nF |
+| Junction temperature | -20 | 27 | 85 | C |
+| Reference VREF | | 1.2 | | V |
+| Clock CLK | | 100 | | MHz |
+
+## Characteristics
+
+| Parameter | Condition | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output voltage, settled | 0.5 to 10 mA, code kept from 1.8 V and 27 C | 1.340 | 1.355 to 1.362 | 1.377 | V | schematic, `regulation` |
+| Setpoint error before trim | code 16, 20 mismatch samples, tt | -16.7 | | +33.1 | mV | schematic, `trim` |
+| Setpoint error after trim | procedure's rule, same samples | -2.2 | | +2.4 | mV | schematic, `trim` |
+| Trim step | one code | | 5 | | mV | divider ratio |
+| Quiescent current | 0.5 mA load | | 191.8 | | uA | schematic, `quiescent` |
+| PSR at 1 MHz, code frozen | 0.5 mA | | -18.7 | -19.3 | dB | schematic, `psr` |
+| PSR at 1 MHz, code frozen | 10 mA | | -6.6 | -1.9 | dB | schematic, `psr` |
+| Enhancer phase margin | every in-range code | 50.7 | | | deg | schematic, `loop_gain` |
+| Bias start-up | from all-zero | | 0.06 | 0.23 | us | schematic, `bias_startup` |
+
+The PSR rows of the specification (-25 dB at 1 MHz) and the load-step row (at least 1.25 V) are not met by this cut.
+
+## Area
+
+Not known yet: the core is not drawn.
+
+## Trim procedure
+
+At 5 mA the tester sets code 16, averages VOUT over 2 us and applies the code c = round(270 x V16 / 1.35 - 254), then measures again and bins the part: pass within 10 mV of 1.35 V, reject for a code outside 0 to 31 or a failed verification. `scripts/lynx_trim.py tester` runs it against a tester deck.
