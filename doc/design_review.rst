@@ -92,9 +92,9 @@ First review
 Second review
 -------------
 
-These cases came from reading the plan, with nothing simulated. S1 and S2 were then
+These cases came from reading the plan, with nothing simulated. S1, S2 and S5 were then
 run on the schematic as rows of the project's own configuration, and S3 on the shifter
-alone. S4 and S5 were not simulated.
+alone. S4 was not simulated, and the plan's 0.8 mA option of S5 was never built.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,6 @@ alone. S4 and S5 were not simulated.
        when the ceiling less one segment falls under it.
      - endless code toggling
      - The design never took the 0.8 mA option: the remove request is the floor flag
-       at 0.3 mA. The budget row on ceiling less segment against the remove threshold
-       is still to come.
-     - listed in ``signoff/pending``
+       near 0.3 mA.
+     - project row ``remove_budget``: the ceiling trip less one segment less the floor
+       trip, from DC sweeps at every corner

@@ -68,6 +68,7 @@ Every figure comes from the schematic (no layout exists yet), in the full run of
 | Bias start-up from all-zero | at most 10 us | 0.23 us | `bias_startup`, ss_cold | met |
 | VINT less VOUT at 10 mA (project row) | within 40 mV | -33.7 mV | `loop_gain`, ff_hot | met |
 | Maximum VOUT after a fast 0.5 to 1 mA step (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
+| Ceiling less one segment less the floor flag (project row) | above 0 mA | REMOVE_BUDGET | `remove_budget` | met |
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 

@@ -65,3 +65,7 @@ From the all-zero state VOUT rises to 1.63 V at tt before the loop takes hold (s
 ## PSR at 1 MHz, first attempt
 
 The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -1.9 dB at ss_cold frozen, against -25 dB. At 0.5 mA it reaches -18.6 dB at tt. Two choices made for the transient behaviour cost PSR. The high-pass corner on the replica input moved from 0.3 MHz to 2 MHz, which cut the 0.5 mA figure from -22.7 to -18.6 dB at tt, and the amplifier is a single-pole stage whose unity gain is set by the worst phase margin (50.7 degrees at ss_cold, 50 pF, 0.5 mA). At 10 mA, with M0 near its floor, the loop gain at 1 MHz is then far short of what the rows need. The next attempt shapes the amplifier with a pole-zero pair between 1 and 5 MHz, as the plan foresaw, and measures PSR at the lowest and highest in-range codes.
+
+## Clamp trip points across corners
+
+The remove budget bench sweeps the load at a frozen code. The CEIL flag trips at 2.73 mA at ss_cold, 3.59 mA at tt and 4.99 mA at ff_hot, against the plan's 4 mA within 15 %, and the FLOOR flag at 0.16, 0.24 and 0.36 mA. The copies are referenced to the bias current, which moves less over the corners than M0's own current at a given gate voltage. The margin that the remove budget needs still holds at every corner (1.66 mA at ss_cold), but the spread widens M0's range at ff_hot and narrows it at ss_cold.
