@@ -7,7 +7,7 @@ SHIFTER_DIR := $(BUILD)/shifter
 SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
 
-.PHONY: all shifter divider test function signoff clean FORCE
+.PHONY: all shifter divider test function signoff trim-part clean FORCE
 
 all: shifter divider
 
@@ -22,6 +22,10 @@ test: all
 
 signoff: all
 	signoff run signoff/lynx_rail.toml
+
+# one tester insertion of the production trim on the schematic at tt, two runs of about ten minutes
+trim-part: shifter
+	python3 scripts/lynx_trim.py tester --template benches/trim_tester.cir --workdir $(BUILD)/trim
 
 # DIVIDER
 # The netlist is generated and committed; this fails when the two disagree.

@@ -129,7 +129,8 @@ def fill_code(template, code):
 
 def run_deck(deck_text, deck_path, purpose, cwd=None):
     """Run one batch ngspice deck and return its standard output once it is trusted."""
-    deck_path = Path(deck_path)
+    # absolute, because ngspice runs in cwd, which may differ from the caller's folder
+    deck_path = Path(deck_path).resolve()
     deck_path.write_text(deck_text)
     log_path = deck_path.with_suffix(".log")
     try:
@@ -220,9 +221,14 @@ def require_env(name):
 
 
 # COMMANDS
+def kit_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
 def command_tester(args):
     template_path = Path(args.template).resolve()
-    template = template_path.read_text()
+    # ngspice does not expand environment variables in .lib, so the deck names the kit as {kit}
+    template = template_path.read_text().replace("{kit}", str(kit_library()))
     if args.workdir:
         workdir = Path(args.workdir)
         workdir.mkdir(parents=True, exist_ok=True)

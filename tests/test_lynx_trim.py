@@ -206,3 +206,14 @@ def test_dc_form_without_environment_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_tester_with_a_relative_workdir(tmp_path):
+    needs_ngspice()
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "tester", "--template", str(CASES / "trim_tester_standin.cir"),
+         "--workdir", "work"],
+        cwd=tmp_path, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "code: 18" in result.stdout
+    assert (tmp_path / "work" / "tester_code16.cir").is_file()

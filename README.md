@@ -68,7 +68,7 @@ Every figure comes from the schematic (no layout exists yet), in the full run of
 | Bias start-up from all-zero | at most 10 us | 0.23 us | `bias_startup`, ss_cold | met |
 | VINT less VOUT at 10 mA (project row) | within 40 mV | -33.7 mV | `loop_gain`, ff_hot | met |
 | Maximum VOUT after a fast 0.5 to 1 mA step (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
-| Ceiling less one segment less the floor flag (project row) | above 0 mA | REMOVE_BUDGET | `remove_budget` | met |
+| Ceiling less one segment less the floor flag (project row) | at least 0 mA | 1.66 to 2.04 mA | `remove_budget`, ss_cold | met |
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
@@ -78,7 +78,7 @@ Where a range is given, it runs from the best to the worst figure over the corne
 
 ## Trim procedure
 
-`scripts/lynx_trim.py tester --template DECK` drives ngspice as the production tester: it sets code 16 at 5 mA, averages VOUT over 2 us, computes the code from the rule VOUT(c) = VOUT(16) x 270 / (254 + c), applies and verifies it, and bins the part (pass within 10 mV of 1.35 V). `scripts/lynx_trim.py dc` is the same rule on a frozen-code DC bench, used for the 20-sample mismatch row.
+`scripts/lynx_trim.py tester --template DECK` drives ngspice as the production tester: it sets code 16 at 5 mA, averages VOUT over 2 us, computes the code from the rule VOUT(c) = VOUT(16) x 270 / (254 + c), applies and verifies it, and bins the part (pass within 10 mV of 1.35 V). `make trim-part` runs it on the whole regulator at tt with `benches/trim_tester.cir` as the tester deck; on the schematic it measured 1.3584 V at code 16 (+8.4 mV), chose code 18, verified 1.3485 V (-1.5 mV) and passed the part. `scripts/lynx_trim.py dc` is the same rule on a frozen-code DC bench, used for the 20-sample mismatch row.
 
 ## Running it
 

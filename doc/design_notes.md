@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures come from schematic simulations at tt unless the entry says otherwise.
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures come from schematic runs at tt of the bench that the entry names (`signoff sim`, or the same deck run alone in ngspice to keep its waveforms), unless the entry says otherwise.
 
 ## Clamp copies ran at twice their ratio
 
@@ -44,7 +44,7 @@ The first 0.5 to 10 mA step at tt drove VOUT below zero. Three causes stacked up
 
 - The window taps sat behind 190 kOhm and 2 pF, so LOW and HIGH saw VOUT 0.4 us late. The hold capacitance is now split between VOUT and VSS in the tap's own ratio, so the taps follow VOUT at once by capacitive division and the string sets only their DC level.
 - The shifter added one segment every cycle while LOW stayed asserted, so a droop ended with eight segments too many, and the 320 ns hold-off that followed each removal then blocked the adds that the rising load needed. Window moves now come at most every 4 cycles (STRIDE), the hold-off is 16 cycles, and a window request wins over the opposite clamp flag (LOW with FLOOR adds).
-- VG slewed at 0.3 V/us, so M0 never reached its ceiling within a droop. The gain stage now runs four times the load current, and the input pairs were made long and narrow (w 2 um, l 4 um) so that the extra current buys slew rate without raising the crossover past the margin. The worst margin at tt went from 62 to 48 degrees.
+- VG slewed at 0.3 V/us, so M0 never reached its ceiling within a droop. The gain stage now runs four times the load current, and the input pairs were made long and narrow (w 2 um, l 4 um) so that the extra current buys slew rate without raising the crossover past the margin. The worst margin at tt fell from 62 to 51 degrees.
 
 ## Replica step on a code change
 
@@ -68,4 +68,4 @@ The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -
 
 ## Clamp trip points across corners
 
-The remove budget bench sweeps the load at a frozen code. The CEIL flag trips at 2.73 mA at ss_cold, 3.59 mA at tt and 4.99 mA at ff_hot, against the plan's 4 mA within 15 %, and the FLOOR flag at 0.16, 0.24 and 0.36 mA. The copies are referenced to the bias current, which moves less over the corners than M0's own current at a given gate voltage. The margin that the remove budget needs still holds at every corner (1.66 mA at ss_cold), but the spread widens M0's range at ff_hot and narrows it at ss_cold.
+The remove budget bench sweeps the load at a frozen code. The CEIL flag trips at 2.73 mA at ss_cold, 3.58 mA at tt and 4.97 mA at ff_hot, against the plan's 4 mA within 15 %, and the FLOOR flag at 0.16, 0.24 and 0.36 mA. The copies are referenced to the bias current, which moves less over the corners than M0's own current at a given gate voltage. The margin that the remove budget needs still holds at every corner (1.66 mA at ss_cold), but the spread widens M0's range at ff_hot and narrows it at ss_cold.
