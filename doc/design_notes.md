@@ -64,7 +64,7 @@ From the all-zero state VOUT rises to 1.63 V at tt before the loop takes hold (s
 
 ## PSR at 1 MHz, first attempt
 
-The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -1.9 dB at ss_cold frozen, against -25 dB. At 0.5 mA it reaches -18.6 dB at tt. Two choices made for the transient behaviour cost PSR. The high-pass corner on the replica input moved from 0.3 MHz to 2 MHz, which cut the 0.5 mA figure from -22.7 to -18.6 dB at tt, and the amplifier is a single-pole stage whose unity gain is set by the worst phase margin (50.7 degrees at ss_cold, 50 pF, 0.5 mA). At 10 mA, with M0 near its floor, the loop gain at 1 MHz is then far short of what the rows need. The next attempt shapes the amplifier with a pole-zero pair between 1 and 5 MHz, as the plan foresaw, and measures PSR at the lowest and highest in-range codes.
+The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -1.9 dB at ss_cold frozen, against -25 dB. At 0.5 mA it reaches -18.6 dB at tt. Two choices made for the transient behaviour cost PSR. The high-pass corner on the replica input moved up from 0.3 MHz, and between the two full runs (corner at 1 MHz, then at 2 MHz with the ceiling cascodes widened) the 0.5 mA figure at tt went from -22.7 to -18.6 dB. The amplifier is a single-pole stage whose unity gain is set by the worst phase margin (50.7 degrees at ss_cold, 50 pF, 0.5 mA), so by analysis, not yet measured, the loop gain at 1 MHz at 10 mA with M0 near its floor is far short of what the rows need. The next attempt shapes the amplifier with a pole-zero pair between 1 and 5 MHz, as the plan foresaw, and measures PSR at the lowest and highest in-range codes.
 
 ## Clamp trip points across corners
 
