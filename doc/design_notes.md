@@ -69,3 +69,10 @@ The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -
 ## Clamp trip points across corners
 
 The remove budget bench sweeps the load at a frozen code. The CEIL flag trips at 2.73 mA at ss_cold, 3.58 mA at tt and 4.97 mA at ff_hot, against the plan's 4 mA within 15 %, and the FLOOR flag at 0.16, 0.24 and 0.36 mA. The copies are referenced to the bias current, which moves less over the corners than M0's own current at a given gate voltage. The margin that the remove budget needs still holds at every corner (1.66 mA at ss_cold), but the spread widens M0's range at ff_hot and narrows it at ss_cold.
+
+## Bench slips
+
+- The bias start-up deck set its own `.param vdd=1.8`, which overrode the corner's supply, so ss_cold and ff_hot would have run at 1.8 V. The line is gone and the supply comes from the corner.
+- The quiescent row names no load, so `{iload}` was undefined there and the deck failed to parse. The deck now applies the row's 0.5 mA itself.
+- The trim runner passed a relative deck path to ngspice while running it in another folder, so a relative `--workdir` failed. Deck paths are now absolute, with a test for that case.
+- The regulation bench's pattern for `.param vdd` took the header's last newline with it; a test caught it and the pattern now stops at the end of the line.
