@@ -65,7 +65,7 @@ First review
      - breaks the trim row and the window
      - 304 equal res_high_po units, VFB at unit 254 + code, window taps four units
        either side, 2 pF on each window tap behind 190 kOhm.
-     - ``trim``; a DC run of the divider alone at tt, ss_cold and ff_hot (taps within
+     - ``trim``; a DC run of the divider schematic alone at tt, ss_cold and ff_hot (taps within
        3 uV of the ideal ratio at codes 0, 16 and 31), not kept as a bench
    * - R8
      - A five-deep gate tree on the VFB tap puts a pole inside the crossover at

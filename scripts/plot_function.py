@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lynx_trim import kit_library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["power_stage", "replica", "error_amp", "vg_clamp", "divider", "window_comparator",
@@ -16,7 +18,7 @@ SEGMENTS = 16
 
 def build_deck(raw_path):
     """The function bench at tt on the schematic, saving VOUT and the segment code."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    kit = kit_library()
     bench = (ROOT / "benches" / "function.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = bench.split("\n", 1)
     signals = "v(vout) " + " ".join(f"v(xdut.d{k})" for k in range(1, SEGMENTS + 1))
