@@ -2,12 +2,13 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_run import NgspiceError, kit_library, run_ngspice  # noqa: E402
 
 # TRIM RULE CONSTANTS
 TARGET_VOUT = 1.35
@@ -20,21 +21,10 @@ LIMIT_MV = 10.0
 
 TESTER_MEASUREMENT = "vout_avg"
 DC_MEASUREMENT = "v(vout)"
-NGSPICE_TIMEOUT = 1800
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-FATAL_MARKERS = (
-    "simulation(s) aborted",
-    "simulation interrupted",
-    "no simulations run",
-    "timestep too small",
-    "unknown subckt",
-    "could not find include file",
-)
 
 
 class TrimError(Exception):
-    """A simulation or measurement that the trim cannot trust."""
+    """A code, deck template or setting that the trim cannot use (ngspice runs raise NgspiceError)."""
 
 
 @dataclass
@@ -75,46 +65,7 @@ def code_in_range(code):
     return CODE_MIN <= code <= CODE_MAX
 
 
-# MEASUREMENT PARSING
-def parse_measurement(text, name):
-    """Value of one measurement from ngspice output, as `name = value` with optional trailer.
-
-    Accepts `vout_avg = 1.3512` and the .meas form `vout_avg  =  1.351200e+00 from= ... to= ...`.
-    """
-    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
-    values = []
-    for match in pattern.finditer(text):
-        rest = match.group(1).strip()
-        token = rest.split()[0] if rest else ""
-        if not NUMBER.fullmatch(token):
-            raise TrimError(f"measurement {name} is garbled (value '{token}')")
-        value = float(token)
-        if not math.isfinite(value):
-            raise TrimError(f"measurement {name} is not finite (value '{token}')")
-        check_window(name, rest[len(token):])
-        values.append(value)
-
-    if not values:
-        raise TrimError(f"measurement {name} is missing from the ngspice output")
-    if any(value != values[0] for value in values):
-        listed = ", ".join(f"{value:g}" for value in values)
-        raise TrimError(f"measurement {name} is printed with different values ({listed})")
-    return values[0]
-
-
-def check_window(name, trailer):
-    # ngspice prints an average over an empty window as zero, with from past to.
-    window = dict(re.findall(r"(from|to)\s*=\s*(\S+)", trailer, re.IGNORECASE))
-    if not window:
-        return
-    if set(window) != {"from", "to"} or not all(NUMBER.fullmatch(v) for v in window.values()):
-        raise TrimError(f"measurement {name} has a garbled window")
-    if float(window["from"]) >= float(window["to"]):
-        raise TrimError(f"measurement {name} has an empty window "
-                        f"(from {window['from']} past to {window['to']})")
-
-
-# NGSPICE
+# DECKS
 def fill_code(template, code):
     if not code_in_range(code):
         raise TrimError(f"code {code} is outside {CODE_MIN}..{CODE_MAX}")
@@ -125,42 +76,6 @@ def fill_code(template, code):
             raise TrimError(f"deck template has no {placeholder} placeholder")
         text = text.replace(placeholder, str((code >> bit) & 1))
     return text
-
-
-def run_deck(deck_text, deck_path, purpose, cwd=None):
-    """Run one batch ngspice deck and return its standard output once it is trusted."""
-    # absolute, because ngspice runs in cwd, which may differ from the caller's folder
-    deck_path = Path(deck_path).resolve()
-    deck_path.write_text(deck_text)
-    log_path = deck_path.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=cwd, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT)
-    except FileNotFoundError as error:
-        raise TrimError(f"ngspice cannot be started ({error}), so {purpose} is not measured") from error
-    except subprocess.TimeoutExpired as error:
-        raise TrimError(f"ngspice timed out on {deck_path}, so {purpose} is not measured") from error
-
-    output = result.stdout + "\n" + result.stderr
-    log_path.write_text(output)
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with status {result.returncode} on {deck_path} "
-                        f"before {purpose} was measured (log in {log_path})")
-    lowered = output.lower()
-    for marker in FATAL_MARKERS:
-        if marker in lowered:
-            raise TrimError(f"ngspice reported '{marker}' on {deck_path}, so {purpose} "
-                            f"is not trusted (log in {log_path})")
-    return result.stdout
-
-
-def run_ngspice(deck_text, deck_path, name, cwd=None):
-    """Run one batch ngspice deck and return the value of measurement `name`."""
-    stdout = run_deck(deck_text, deck_path, name, cwd)
-    try:
-        return parse_measurement(stdout, name)
-    except TrimError as error:
-        raise TrimError(f"{error} (deck {deck_path}, log in {Path(deck_path).with_suffix('.log')})") from error
 
 
 # PROCEDURE
@@ -221,10 +136,6 @@ def require_env(name):
 
 
 # COMMANDS
-def kit_library():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
 def command_tester(args):
     template_path = Path(args.template).resolve()
     # ngspice does not expand environment variables in .lib, so the deck names the kit as {kit}
@@ -278,7 +189,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (TrimError, OSError) as error:
+    except (TrimError, NgspiceError, OSError) as error:
         print(f"lynx_trim: {error}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lynx_trim import kit_library  # noqa: E402
+from ngspice_run import kit_library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["power_stage", "replica", "error_amp", "vg_clamp", "divider", "window_comparator",

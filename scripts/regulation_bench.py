@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cpu_time  # noqa: E402
 import lynx_trim as trim  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_FRAGMENT = ROOT / "benches" / "trim_dc.cir"
@@ -32,7 +33,7 @@ def main():
     typical = workdir / "typical_header.spice"
     typical.write_text(typical_header(header.read_text()))
     deck = trim.dc_deck(typical, netlist, CIRCUITS[0], TRIM_FRAGMENT.read_text(), trim.NOMINAL_CODE)
-    nominal = trim.run_ngspice(deck, workdir / "regulation_trim.cir", trim.DC_MEASUREMENT, workdir)
+    nominal = ngspice_run.run_ngspice(deck, workdir / "regulation_trim.cir", trim.DC_MEASUREMENT, workdir)
     code = trim.trim_code(nominal)
     if not trim.code_in_range(code):
         raise trim.TrimError(f"part rejected at 1.8 V and 27 C, code {code} is outside "
@@ -42,10 +43,10 @@ def main():
     body = trim.fill_code(SEQUENCE.read_text(), code).replace("{root}", str(ROOT))
     lines = ["* Lynx-rail regulation with the code kept", f".include {header}", f".include {netlist}"]
     lines += [f".include {circuit}" for circuit in CIRCUITS]
-    stdout = trim.run_deck("\n".join(lines + [body, ""]), workdir / "regulation.cir",
-                           "the mean output", workdir)
-    means = [trim.parse_measurement(stdout, name) for name in LOAD_WINDOWS]
-    step_peak = trim.parse_measurement(stdout, "step_vout_max")
+    stdout = ngspice_run.run_deck("\n".join(lines + [body, ""]), workdir / "regulation.cir",
+                                  "the mean output", workdir)
+    means = [ngspice_run.parse_measurement(stdout, name) for name in LOAD_WINDOWS]
+    step_peak = ngspice_run.parse_measurement(stdout, "step_vout_max")
 
     print(f"trim_code = {code}")
     for mean in means:
@@ -58,6 +59,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (trim.TrimError, cpu_time.CpuTimeError, OSError) as error:
+    except (trim.TrimError, ngspice_run.NgspiceError, cpu_time.CpuTimeError, OSError) as error:
         print(f"regulation_bench: {error}", file=sys.stderr)
         sys.exit(1)

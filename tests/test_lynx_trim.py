@@ -13,8 +13,8 @@ SCRIPT = ROOT / "scripts" / "lynx_trim.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import lynx_trim  # noqa: E402
+import ngspice_run  # noqa: E402
 
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*[A-Za-z_][\w.()]*\s*=\s*\S+")
 
 
@@ -97,60 +97,13 @@ def test_template_without_placeholder_fails():
         lynx_trim.fill_code("{trim0} {trim1} {trim2} {trim3}", 3)
 
 
-# MEASUREMENT PARSING
-@pytest.mark.parametrize("text", [
-    "vout_avg = 1.3512",
-    "vout_avg            =  1.351200e+00",
-    "vout_avg            =  1.351200e+00 from=  2.000000e-06 to=  4.000000e-06",
-    "VOUT_AVG=1.3512\n",
-    "noise line\n  vout_avg = 1.3512\nvout_avg = 1.3512e0\n",
-])
-def test_measurement_forms_are_accepted(text):
-    assert lynx_trim.parse_measurement(text, "vout_avg") == pytest.approx(1.3512)
-
-
-def test_missing_measurement_fails():
-    with pytest.raises(lynx_trim.TrimError, match="vout_avg is missing"):
-        lynx_trim.parse_measurement("vout_max = 1.3512\nvout = 1.35\n", "vout_avg")
-
-
-@pytest.mark.parametrize("text", [
-    "vout_avg = failed",
-    "vout_avg = 1.35.12",
-    "vout_avg =",
-    "vout_avg = nan",
-    "vout_avg = 1.3512 from= 2e-6 to= garbage",
-])
-def test_garbled_measurement_fails(text):
-    with pytest.raises(lynx_trim.TrimError, match="vout_avg"):
-        lynx_trim.parse_measurement(text, "vout_avg")
-
-
-def test_repeated_measurement_with_different_values_fails():
-    with pytest.raises(lynx_trim.TrimError, match="vout_avg is printed with different values"):
-        lynx_trim.parse_measurement("vout_avg = 1.3512\nvout_avg = 1.3498\n", "vout_avg")
-
-
-def test_empty_average_window_fails():
-    text = "vout_avg = 0.000000e+00 from= 2.000000e-08 to= 1.000000e-08"
-    with pytest.raises(lynx_trim.TrimError, match="empty window"):
-        lynx_trim.parse_measurement(text, "vout_avg")
-
-
 # NGSPICE FAILURES
-def test_ngspice_failure_names_the_measurement(tmp_path):
-    needs_ngspice()
-    deck = "* broken\nV1 a 0 1\nX1 a 0 no_such_block\n.tran 1n 10n\n.end\n"
-    with pytest.raises(lynx_trim.TrimError, match="vout_avg"):
-        lynx_trim.run_ngspice(deck, tmp_path / "broken.cir", "vout_avg")
-
-
 def test_missing_measurement_from_ngspice_fails(tmp_path):
     needs_ngspice()
     template = ("* no average\nV1 a 0 {trim0}\nR1 a 0 1k\nVx x 0 {trim1}\nVy y 0 {trim2}\n"
                 "Vz z 0 {trim3}\nVw w 0 {trim4}\n.tran 1n 10n\n"
                 ".meas tran vout_max max v(a)\n.end\n")
-    with pytest.raises(lynx_trim.TrimError, match="vout_avg is missing"):
+    with pytest.raises(ngspice_run.NgspiceError, match="vout_avg is missing"):
         lynx_trim.trim_part(lynx_trim.tester_measure(template, tmp_path, tmp_path))
 
 
@@ -172,7 +125,7 @@ def test_tester_stand_in_end_to_end(tmp_path):
 
 def write_header(folder):
     header = folder / "header.spice"
-    header.write_text(f".lib {MODELS} tt\n.temp 27\n.option seed=7\n.param vdd=1.8\n")
+    header.write_text(f".lib {ngspice_run.kit_library()} tt\n.temp 27\n.option seed=7\n.param vdd=1.8\n")
     return header
 
 
@@ -206,6 +159,22 @@ def test_dc_form_without_environment_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_tester_with_a_missing_kit_fails(tmp_path):
+    needs_ngspice()
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "tester", "--template", str(CASES / "trim_tester_standin.cir"),
+         "--workdir", str(tmp_path / "work")],
+        capture_output=True, text=True, timeout=300, env=environment)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert result.stderr.startswith("lynx_trim: ngspice exited with status")
+    assert "vout_avg" in result.stderr
+    deck = (tmp_path / "work" / "tester_code16.cir").read_text()
+    assert f".lib {tmp_path / 'nokit'}/sky130A/" in deck
+    assert "{kit}" not in deck
 
 
 def test_tester_with_a_relative_workdir(tmp_path):

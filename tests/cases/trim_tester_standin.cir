@@ -1,6 +1,7 @@
 * Lynx-rail stand-in tester deck, trim procedure test
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* lynx_trim.py fills {kit} with the kit library under $PDK_ROOT
+.lib {kit} tt
 .include ../../circuits/divider.spice
 .temp 27
 .option seed=1
