@@ -1,11 +1,13 @@
 HOLDOFF ?= 16
 PACE ?= 16
 STRIDE ?= 4
+MOVED_CYCLES ?= 16
 
 BUILD := build
 SHIFTER_DIR := $(BUILD)/shifter
 SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
+SHIFTER_PARAMETERS := HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE) MOVED_CYCLES=$(MOVED_CYCLES)
 
 .PHONY: all shifter divider test function signoff trim-part clean FORCE
 
@@ -37,10 +39,11 @@ divider:
 # SHIFTER
 shifter: $(SHIFTER_LIB)
 
-# Rewritten only when the parameters change, so a new HOLDOFF, PACE or STRIDE forces a rebuild.
+# Rewritten only when the parameters change, so a new HOLDOFF, PACE, STRIDE or MOVED_CYCLES
+# forces a rebuild.
 $(SHIFTER_DIR)/parameters: FORCE
 	@mkdir -p $(@D)
-	@echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE)" | cmp -s - $@ || echo "HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE)" > $@
+	@echo "$(SHIFTER_PARAMETERS)" | cmp -s - $@ || echo "$(SHIFTER_PARAMETERS)" > $@
 
 # vlnggen names its output after the first argument ending in .v, so the
 # wrapper is linked under that suffix. Verilator still parses it as SystemVerilog.
@@ -48,6 +51,7 @@ $(SHIFTER_LIB): $(SHIFTER_SOURCES) $(SHIFTER_DIR)/parameters
 	rm -rf $(SHIFTER_DIR)/lynx_shifter_cosim_obj_dir $@
 	ln -sf $(abspath rtl/lynx_shifter_cosim.sv) $(SHIFTER_DIR)/lynx_shifter_cosim.v
 	cd $(SHIFTER_DIR) && ngspice vlnggen -- -Wall -GHOLDOFF=$(HOLDOFF) -GPACE=$(PACE) -GSTRIDE=$(STRIDE) \
+	  -GMOVED_CYCLES=$(MOVED_CYCLES) \
 	  lynx_shifter_cosim.v $(abspath rtl/lynx_shifter.sv) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(SHIFTER_DIR)/vlnggen.log; echo "vlnggen produced no $@"; exit 1; }

@@ -4,7 +4,8 @@ module lynx_shifter #(
   parameter int SEGMENTS = 16,
   parameter int HOLDOFF  = 16,  // reversal hold-off, cycles
   parameter int PACE     = 16,  // minimum spacing of flag-only moves, cycles
-  parameter int STRIDE   = 4    // minimum spacing of window moves, cycles
+  parameter int STRIDE   = 4,   // minimum spacing of window moves, cycles
+  parameter int MOVED_CYCLES = 16  // length of the moved window after a code move, cycles
 ) (
   input  logic                clk,
   input  logic                rst_n,
@@ -13,17 +14,24 @@ module lynx_shifter #(
   input  logic                high,
   input  logic                ceil,
   input  logic                floor,
-  output logic [SEGMENTS-1:0] code
+  output logic [SEGMENTS-1:0] code,
+  output logic                moved  // high for MOVED_CYCLES cycles after each code move
 );
 
   localparam int HOLDOFF_BITS = $clog2(HOLDOFF + 1);
   localparam int PACE_BITS    = $clog2(PACE + 1);
   localparam int STRIDE_BITS  = $clog2(STRIDE + 1);
+  localparam int MOVED_BITS   = MOVED_CYCLES > 1 ? $clog2(MOVED_CYCLES) : 1;
+
+  if (MOVED_CYCLES < 1) begin : g_moved_cycles_check
+    $error("MOVED_CYCLES must be at least 1");
+  end
 
   logic [HOLDOFF_BITS-1:0] holdoff_count;
   logic [PACE_BITS-1:0]    pace_count;
   logic [STRIDE_BITS-1:0]  stride_count;
   logic                    last_add;  // direction of the last move
+  logic [MOVED_BITS-1:0]   moved_count;  // cycles of the moved window left after this one
 
   // REQUESTS
   logic window_add, window_remove, flag_add, flag_remove;
@@ -68,6 +76,23 @@ module lynx_shifter #(
       if (holdoff_count != 0) holdoff_count <= holdoff_count - 1'b1;
       if (pace_count != 0) pace_count <= pace_count - 1'b1;
       if (stride_count != 0) stride_count <= stride_count - 1'b1;
+    end
+  end
+
+  // MOVED WINDOW
+  // moved is a flop of its own: it rises with the code at the edge of a move and falls at
+  // the MOVED_CYCLES-th edge after the last one, so each move starts a full window again.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      moved       <= 1'b0;
+      moved_count <= '0;
+    end else if (add || remove) begin
+      moved       <= 1'b1;
+      moved_count <= MOVED_BITS'(MOVED_CYCLES - 1);
+    end else if (moved_count != 0) begin
+      moved_count <= moved_count - 1'b1;
+    end else begin
+      moved       <= 1'b0;
     end
   end
 

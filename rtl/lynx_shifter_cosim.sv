@@ -3,17 +3,19 @@
 module lynx_shifter_cosim #(
   parameter int HOLDOFF = 16,
   parameter int PACE    = 16,
-  parameter int STRIDE  = 4
+  parameter int STRIDE  = 4,
+  parameter int MOVED_CYCLES = 16
 ) (
   input  logic [6:0]  din,  // {floor, ceil, high, low, freeze, rst_n, clk}
-  output logic [15:0] code
+  output logic [16:0] dout  // {moved, code[15:0]}
 );
 
   lynx_shifter #(
     .SEGMENTS(16),
     .HOLDOFF (HOLDOFF),
     .PACE    (PACE),
-    .STRIDE  (STRIDE)
+    .STRIDE  (STRIDE),
+    .MOVED_CYCLES(MOVED_CYCLES)
   ) shifter (
     .clk   (din[0]),
     .rst_n (din[1]),
@@ -22,7 +24,8 @@ module lynx_shifter_cosim #(
     .high  (din[4]),
     .ceil  (din[5]),
     .floor (din[6]),
-    .code  (code)
+    .code  (dout[15:0]),
+    .moved (dout[16])
   );
 
 endmodule

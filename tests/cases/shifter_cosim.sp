@@ -7,20 +7,21 @@ Lynx-rail shifter co-simulation through d_cosim and Verilator
 
 * SHIFTER WITH BRIDGES
 .subckt shifter_digital clk rst_n freeze low high ceil floor
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 supply=1.8
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 moved supply=1.8
 abridge_in [floor ceil high low freeze rst_n clk]
 + [floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d] shifter_adc
-* d_cosim maps the first element of a vector to its most significant bit
+* d_cosim maps the first element of a vector to its most significant bit, so the
+* output vector {moved, code[15:0]} starts with moved.
 ashifter [floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d]
-+ [c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1] shifter_logic
-abridge_out [c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1]
-+ [d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1] shifter_dac
++ [moved_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1] shifter_logic
+abridge_out [moved_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1]
++ [moved d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1] shifter_dac
 .model shifter_adc adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=50p fall_delay=50p
 .model shifter_dac dac_bridge out_low=0 out_high={supply} out_undef={supply/2} t_rise=100p t_fall=100p
 .ends
 
 xshifter clk rst_n freeze low high ceil floor
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 shifter_digital supply={supply}
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 moved shifter_digital supply={supply}
 
 * CLOCK AND RESET
 * Each reset falls 1 ns after a clock edge, so the sample 4 ns later shows an
@@ -34,6 +35,9 @@ vrst_n rst_n 0 pwl(
 
 * REQUESTS
 * Each input changes at a multiple of 10 ns, half a period before the clock edge.
+* From 5600 ns the requests space single moves for the moved window: adds at edges 560
+* and 571, removes at 600 and 607, an add at 640 followed by a freeze over edges 641 to
+* 680 with low and then high asserted, an add at 700 and a remove on high with floor at 709.
 vlow low 0 pwl(
 + 0 0 50n 0 50.1n {supply} 710n {supply}
 + 710.1n 0 920n 0 920.1n {supply} 970n {supply}
@@ -45,7 +49,11 @@ vlow low 0 pwl(
 + 3800.1n 0 4100n 0 4100.1n {supply} 4420n {supply}
 + 4420.1n 0 4660n 0 4660.1n {supply} 4880n {supply}
 + 4880.1n 0 5210n 0 5210.1n {supply} 5450n {supply}
-+ 5450.1n 0)
++ 5450.1n 0 5600n 0 5600.1n {supply} 5610n {supply}
++ 5610.1n 0 5710n 0 5710.1n {supply} 5720n {supply}
++ 5720.1n 0 6400n 0 6400.1n {supply} 6600n {supply}
++ 6600.1n 0 7000n 0 7000.1n {supply} 7010n {supply}
++ 7010.1n 0)
 vhigh high 0 pwl(
 + 0 0 710n 0 710.1n {supply} 880n {supply}
 + 880.1n 0 1160n 0 1160.1n {supply} 1200n {supply}
@@ -53,7 +61,11 @@ vhigh high 0 pwl(
 + 2060.1n 0 3530n 0 3530.1n {supply} 3590n {supply}
 + 3590.1n 0 4420n 0 4420.1n {supply} 4660n {supply}
 + 4660.1n 0 5210n 0 5210.1n {supply} 5410n {supply}
-+ 5410.1n 0)
++ 5410.1n 0 6000n 0 6000.1n {supply} 6010n {supply}
++ 6010.1n 0 6070n 0 6070.1n {supply} 6080n {supply}
++ 6080.1n 0 6600n 0 6600.1n {supply} 6820n {supply}
++ 6820.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
++ 7100.1n 0)
 vceil ceil 0 pwl(
 + 0 0 980n 0 980.1n {supply} 1020n {supply}
 + 1020.1n 0 2200n 0 2200.1n {supply} 3040n {supply}
@@ -68,18 +80,20 @@ vfloor floor 0 pwl(
 + 4420.1n 0 4660n 0 4660.1n {supply} 4880n {supply}
 + 4880.1n 0 5010n 0 5010.1n {supply} 5210n {supply}
 + 5210.1n 0 5310n 0 5310.1n {supply} 5410n {supply}
-+ 5410.1n 0)
++ 5410.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
++ 7100.1n 0)
 vfreeze freeze 0 pwl(
 + 0 0 1220n 0 1220.1n {supply} 1270n {supply}
-+ 1270.1n 0)
++ 1270.1n 0 6410n 0 6410.1n {supply} 6810n {supply}
++ 6810.1n 0)
 
 .option noinit
 
 .control
 set num_threads=1
-tran 10n 5500n
+tran 10n 7400n
 
-* CODE SAMPLES
+* CODE AND MOVED SAMPLES
 * linearize samples every 10 ns, half a period after each edge, where the code is settled.
 let code = (v(d1) gt v(threshold))
 let weight = 1
@@ -89,11 +103,14 @@ while segment <= 16
   let code = code + weight*(v(d$&segment) gt v(threshold))
   let segment = segment + 1
 end
-linearize code
+* The vector moved holds the node's voltage, so the flag gets a name of its own.
+let window = v(moved) gt v(threshold)
+linearize code window
 let sample = 0
 while sample < length(code)
   let value = code[sample]
-  echo "sample $&sample code $&value"
+  let flag = window[sample]
+  echo "sample $&sample code $&value moved $&flag"
   let sample = sample + 1
 end
 rusage time
