@@ -9,7 +9,7 @@ SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
 SHIFTER_PARAMETERS := HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE) MOVED_CYCLES=$(MOVED_CYCLES)
 
-.PHONY: all shifter divider test function signoff trim-part clean FORCE
+.PHONY: all shifter divider test function signoff trim-part crossings clean FORCE
 
 all: shifter divider
 
@@ -58,3 +58,28 @@ $(SHIFTER_LIB): $(SHIFTER_SOURCES) $(SHIFTER_DIR)/parameters
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS
+# Each block's shortest bench at the four crossing corners, run by hand before the corners
+# close. The configuration lives outside signoff/ so that CI leaves it out. One bench at a
+# time with -j 2 keeps this to two ngspice runs, and a bench that fails or times out is
+# reported at the end without stopping the others.
+CROSSINGS_DIR := $(BUILD)/crossings
+CROSSINGS_CONFIG := crossings/lynx_rail_crossings.toml
+CROSSINGS_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_high_passives,ss_cold_low_passives
+
+crossings:
+	@mkdir -p $(CROSSINGS_DIR)
+	@failed=""; \
+	for bench in bias_startup replica_dc remove_budget window_margin loop_gain psr_frozen; do \
+	  case $$bench in \
+	    loop_gain) sweep="--at iload=0.5m,10m --at cload=50p,2n";; \
+	    psr_frozen) sweep="--at iload=0.5m,10m --at cload=500p";; \
+	    *) sweep="";; \
+	  esac; \
+	  echo "crossings: $$bench"; \
+	  timeout 3600 signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS_CORNERS) --samples 0 -j 2 \
+	    $$sweep --out $(CROSSINGS_DIR)/$$bench > $(CROSSINGS_DIR)/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  cat $(CROSSINGS_DIR)/$$bench.log; \
+	done; \
+	test -z "$$failed" || { echo "crossings: failed or timed out:$$failed"; exit 1; }
