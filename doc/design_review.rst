@@ -94,7 +94,7 @@ Second review
 
 These cases came from reading the plan, with nothing simulated. S1, S2 and S5 were then
 run on the schematic as rows of the project's own configuration, and S3 on the shifter
-alone. S4 was not simulated, and the plan's 0.8 mA option of S5 was never built.
+alone. S4 was covered later by the frozen-code PSR at every in-range code, and the plan's 0.8 mA option of S5 was never built.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +133,9 @@ alone. S4 was not simulated, and the plan's 0.8 mA option of S5 was never built.
      - Several codes are stable at one load, and the PSR bench measures only the one
        that the loop settles at, where the gain may be highest.
      - PSR row passed on the best code only
-     - Not built. PSR is to be measured at the lowest and highest in-range codes.
-     - listed in ``signoff/pending``
+     - The frozen PSR is taken by AC at every code that keeps M0 between its flags, and
+       the worst is reported.
+     - ``psr`` prints every in-range code's figure and the worst
    * - S5
      - Raising the remove request to 0.8 mA of M0 makes the code toggle at ff_hot
        when the ceiling less one segment falls under it.
@@ -143,3 +144,109 @@ alone. S4 was not simulated, and the plan's 0.8 mA option of S5 was never built.
        near 0.3 mA.
      - project row ``remove_budget``: the ceiling trip less one segment less the floor
        trip, from DC sweeps at every corner
+
+Third review
+------------
+
+The third review ran the first cut across corners and found the cases below. A second
+core revision answered most of them on the schematic and was then set aside, because its
+amplifier lost the VFB-only loop's margin and the regulator limit-cycled at ff_hot (design
+notes, "Second core revision, set aside"). The netlists are still the first cut's, so
+the fixes in the table are the plan for the next revision. The rows that judge each case
+are built and run on the first cut, and every one that misses stands in ``signoff/pending``
+with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At 10 mA and the worst in-range code the frozen PSR at 1 MHz is -1.9 dB. The
+       amplifier's loop gain at 1 MHz is about 20 times short, and the 2 MHz high-pass
+       costs about 7 dB.
+     - breaks the PSR rows
+     - Amplifier modules joining with the segment groups, and the high-pass at 0.3 MHz
+       with a fast corner after each move. Tried in the second revision (-17 to -20 dB at
+       10 mA), not in the netlists.
+     - ``psr`` and ``psr_frozen`` at every in-range frozen code (AC), ``loop_gain``
+   * - W1
+     - At ff_hot the analog point sits above the window, HIGH stays asserted and the code
+       cycles.
+     - breaks function_corners and the loop-running PSR
+     - DC gain of 60 dB or more and offsets of 3 mV or less at VFB, window kept on VREF.
+     - project rows ``window_flags_settled`` at every corner and
+       ``window_flags_settled_mismatch`` over 10 samples at tt (``window_margin``)
+   * - W2
+     - A fast 0.5 to 1 mA step into 50 pF at ff_hot adds a segment that M0 cannot absorb.
+     - VOUT far above its window
+     - Graded first segments (V4).
+     - project row ``light_step_vout_max_50p`` at every corner (``light_step``)
+   * - W3
+     - VINT less VOUT reaches -34 mV at 10 mA and about -60 mV at 5 mA at ff_hot, where no
+       row looked.
+     - PSR residual grows
+     - A two-sided servo that reaches the sink with headroom.
+     - project rows ``replica_offset_settled`` at 0.5, 5 and 10 mA at every corner and
+       ``replica_offset_settled_mismatch`` over 10 samples (``replica_dc``)
+   * - V1
+     - Within one module count the replica gain moves 2 to 5 times with M0's place, and
+       the margin must hold at the highest and lowest in-range code of each count.
+     - breaks the phase margin or the PSR margin
+     - Modules with a lead-lag pair near 1 MHz, judged at every in-range code.
+     - ``loop_gain`` at every in-range code, 50 pF to 2 nF; project row
+       ``enhancer_phase_margin_mismatch`` over 10 samples
+   * - V2
+     - A window referenced to a low-passed VFB starts at 0 V and blocks the CEIL add after
+       power-up.
+     - breaks the function rows
+     - Dropped. The window stays on VREF.
+     - ``function`` from the all-zero state
+   * - V3
+     - The servo's ramp reaches VOUT through the high-pass, and a switch across the
+       high-pass resistor loads Rint above the corner.
+     - breaks load_step and the phase margin
+     - High-pass driven from a follower on VINT, slew-limited servo. In the second
+       revision, holding the high-pass during MOVED left the VFB-only loop unstable.
+     - ``load_step``; project row ``replica_offset_settled``
+   * - V4
+     - At code 0 the window trips for tens of microamps, and at ff_hot one segment leaves
+       1.45 mA of surplus.
+     - breaks the light-step bound at 50 pF
+     - First four segments about 0.3 mA at ff_hot, the others widened.
+     - project row ``light_step_vout_max_50p``
+   * - V5
+     - Whole-circuit transients take 12 to 14 CPU minutes, and CI 30 minutes on 8 cores.
+     - misses the CI time target
+     - Presets from an operating point, 50 pF and 2 nF on ``loop_gain``, at most 16
+       whole-circuit transients of 5 CPU minutes.
+     - ``cpu_s`` printed by each transient bench; CI wall time
+   * - C1
+     - The settled code hunts for 2 to 4 us after each load change and toggles between 0
+       and 1 at 5 mA.
+     - PSR measured on a moving code
+     - A project row: the code span over the last 2 us of each settled load is zero at
+       every corner.
+     - not built, listed in ``signoff/pending``
+   * - C2
+     - From the all-zero state VOUT reaches 1.63 V at tt before the loop takes hold.
+     - stresses the receiver's front end
+     - A project row: VOUT at most 1.45 V from power-up at every corner. The second
+       revision turned the floor clamp on only with a segment on.
+     - not built, listed in ``signoff/pending``
+   * - C3
+     - The whole-circuit load step right after a release (S3) is not run.
+     - breaks the load-step row in a sequence the bench did not run
+     - A load-return case at every corner.
+     - not built, listed in ``signoff/pending``
+   * - C4
+     - Simulator output was committed, tests named the kit's path, and the regulation and
+       plot scripts borrowed the ngspice runner from the trim program.
+     - house
+     - The output file is gone and ignored, tests take the kit from ``$PDK_ROOT``, and
+       ``scripts/ngspice_run.py`` holds the runner and the kit lookup.
+     - ``tests/test_ngspice_run.py`` (pytest)

@@ -33,7 +33,7 @@ This is the first cut on transistors: every analog block is a schematic, the shi
 | window_comparator | circuits/window_comparator.spice | StrongARM latch and SR latch |
 | bias | circuits/bias.spice | constant-gm generator with start-up |
 | clock_buffer | circuits/clock_buffer.spice | clock pin to the latches and the bridge |
-| shifter | rtl/lynx_shifter.sv | thermometer shifter with hold-off, pacing and freeze |
+| shifter | rtl/lynx_shifter.sv | thermometer shifter with hold-off, pacing and freeze, and a MOVED flag for 16 cycles after each code move (not used by this core) |
 
 ## Ports
 
@@ -50,16 +50,18 @@ This is the first cut on transistors: every analog block is a schematic, the shi
 
 ## Results
 
-Every figure comes from the schematic (no layout exists yet), in the full run of `signoff run signoff/lynx_rail.toml` that CI makes, at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
+Every figure comes from the schematic (nothing is drawn in these netlists), from `signoff sim signoff/lynx_rail.toml BENCH --corner C` of each bench at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), the same benches that the full run of `signoff run signoff/lynx_rail.toml` in CI makes. That run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
 
 | Row | Specification | Result (schematic) | Where | Status |
 |---|---|---|---|---|
 | Whole circuit from power-up, settled VOUT at 0.5, 5, 10 mA, tt | 1.31 to 1.39 V | 1.361 to 1.367 V | `function`, tt | met |
 | Same at every corner | 1.31 to 1.39 V | 1.350 to 1.392 V | `function`, ff_hot 0.5 mA | missed by 1.6 mV |
 | Phase margin, 50 pF to 2 nF, 0.5 to 10 mA, every in-range code | at least 45 deg | 50.7 deg | `loop_gain`, ss_cold 50 pF 0.5 mA | met |
-| PSR at 1 MHz, loop running | at most -25 dB | -19.2 to -5.7 dB | `psr`, ss_cold 10 mA | missed |
-| PSR at 1 MHz, code frozen | at most -25 dB | -19.3 to -1.9 dB | `psr`, ss_cold 10 mA | missed |
-| PSR at 10 MHz, code frozen (stretch) | at most -20 dB | -28.8 to -1.9 dB | `psr`, ss_cold 10 mA | missed |
+| Phase margin over 10 mismatch samples (project row) | at least 45 deg | 50.0 deg | `loop_gain`, tt 50 pF 0.5 mA | met |
+| PSR at 1 MHz, loop running | at most -25 dB | -19.2 to -5.7 dB | `psr`, ss_cold 10 mA | missed, no figure at ff_hot 10 mA (code moved) |
+| PSR at 1 MHz, code frozen, worst in-range code | at most -25 dB | -19.3 to -1.9 dB | `psr`, tt and ss_cold 10 mA | missed |
+| Same over 10 mismatch samples, 10 mA (project row) | at most -25 dB | -6.1 to -0.7 dB | `psr_frozen`, tt | missed |
+| PSR at 10 MHz, code frozen (stretch) | at most -20 dB | -29.0 to -0.1 dB | `psr`, ss_cold 10 mA | missed |
 | Minimum VOUT, 0.5 to 10 mA in 1 us | at least 1.25 V | 1.014 V | `load_step`, tt | missed (met at ss_cold, 1.300 V) |
 | Mean VOUT with the code found at 1.8 V and 27 C kept | 1.31 to 1.39 V | 1.340 to 1.377 V | `regulation`, ff_hot | met |
 | Setpoint error after trim, 20 mismatch samples | within 10 mV | -2.2 to +2.4 mV | `trim`, tt | met |
@@ -67,12 +69,17 @@ Every figure comes from the schematic (no layout exists yet), in the full run of
 | Quiescent current at 0.5 mA | at most 320 uA | 191.8 uA | `quiescent`, tt | met |
 | Bias start-up from all-zero | at most 10 us | 0.23 us | `bias_startup`, ss_cold | met |
 | VINT less VOUT at 10 mA (project row) | within 40 mV | -33.7 mV | `loop_gain`, ff_hot | met |
-| Maximum VOUT after a fast 0.5 to 1 mA step (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
+| VINT less VOUT at 0.5, 5, 10 mA, every in-range code (project row) | within 10 mV | -259 mV | `replica_dc`, ff_hot 0.5 mA | missed |
+| Same over 10 mismatch samples (project row) | within 10 mV | -244 mV | `replica_dc`, tt 0.5 mA | missed |
+| Comparator cycles asserted at the frozen settled point (project row) | 0 | 37 | `window_margin`, ff_hot 5 mA | missed (0 at tt and ss_cold) |
+| Same over 10 mismatch samples (project row) | 0 | 80 | `window_margin`, tt 5 mA | missed (6 of 30 sample runs) |
+| Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
+| Same at 50 pF (project row) | at most 1.45 V | 1.712 V | `light_step`, ff_hot | missed (met at ss_cold, 1.439 V) |
 | Ceiling less one segment less the floor flag (project row) | at least 0 mA | 1.66 to 2.04 mA | `remove_budget`, ss_cold | met |
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
-Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. A second core revision that raised the frozen PSR at 10 mA to -17 to -20 dB was set aside because it limit-cycled at ff_hot (design notes). The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
 
 ![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
 

@@ -1,6 +1,6 @@
 # Lynx-rail datasheet (first cut)
 
-Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, in the full sign-off run of `signoff/lynx_rail.toml`; no layout is drawn yet, so none is extracted. The table of every row at every corner is in the README.
+Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, from `signoff sim` of the named bench of `signoff/lynx_rail.toml` at tt, ss_cold and ff_hot; no layout is drawn for these netlists, so none is extracted. The table of every row at every corner is in the README.
 
 ## Operating conditions
 
@@ -22,8 +22,9 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | Setpoint error after trim | procedure's rule, same samples | -2.2 | | +2.4 | mV | schematic, `trim` |
 | Trim step | one code | | 5 | | mV | divider ratio |
 | Quiescent current | 0.5 mA load | | 191.8 | | uA | schematic, `quiescent` |
-| PSR at 1 MHz, code frozen | 0.5 mA | -19.3 | -18.7 | -16.8 | dB | schematic, `psr` |
-| PSR at 1 MHz, code frozen | 10 mA | -14.2 | -6.6 | -1.9 | dB | schematic, `psr` |
+| PSR at 1 MHz, code frozen | 0.5 mA, worst in-range code | -19.3 | -18.7 | -16.8 | dB | schematic, `psr` |
+| PSR at 1 MHz, code frozen | 10 mA, worst in-range code | -8.2 | -1.9 | -1.9 | dB | schematic, `psr` |
+| PSR at 1 MHz, loop running | 10 mA, tt and ss_cold (at ff_hot the code moved) | -7.1 | -7.1 | -5.7 | dB | schematic, `psr` |
 | Enhancer phase margin | every in-range code | 50.7 | | | deg | schematic, `loop_gain` |
 | Bias start-up | from all-zero | | 0.06 | 0.23 | us | schematic, `bias_startup` |
 

@@ -8,7 +8,7 @@ The ceiling clamp engaged with M0 at 1.8 mA instead of 4 mA, and the loop gain a
 
 ## VINT servo could not reach VOUT
 
-With 10 um of sink, VINT stayed at 1.47 V against 1.34 V at VOUT with the integrator at its top rail. The sink now has 60 um, with a diode-connected NMOS under it so that the integrator's lowest output (about 0.9 V, set by the NMOS pair's tail) still turns it off.
+With 10 um of sink, VINT stayed at 1.47 V against 1.34 V at VOUT with the integrator at its top rail. The sink now has 60 um at l = 1 um, and the integrator's lowest output, near 0.35 V, turns it off. An earlier version of this note described a diode-connected NMOS under the sink. The netlist never had one.
 
 ## Kit multipliers
 
@@ -76,3 +76,41 @@ The remove budget bench sweeps the load at a frozen code. The CEIL flag trips at
 - The quiescent row names no load, so `{iload}` was undefined there and the deck failed to parse. The deck now applies the row's 0.5 mA itself.
 - The trim runner passed a relative deck path to ngspice while running it in another folder, so a relative `--workdir` failed. Deck paths are now absolute, with a test for that case.
 - The regulation bench's pattern for `.param vdd` took the header's last newline with it; a test caught it and the pattern now stops at the end of the line.
+
+## Second core revision, set aside
+
+A second revision of the core was built to close the PSR rows and then set aside, because it broke rows that the first cut meets. The netlists in circuits/ are still the first cut's. The revision had these parts:
+
+- A two-stage amplifier whose tail and sink currents grow by a module with each of D5, D9 and D13, with a lead-lag pair (about 40 kOhm and 4 pF, zero near 1 MHz) on the first stage.
+- The VINT high-pass at 0.3 MHz, driven from an NMOS follower on VINT, with the shifter's MOVED output raising the corner for 16 cycles after each code move.
+- Four small first segments and twelve wider ones, each small segment with a slice at the slice ratio.
+- A second M0 copy at 1:12.5 for the low codes, a PMOS source on VINT with a filtered gate, and a two-sided integrator of nanoamps for the servo.
+
+All figures below are schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C` on that revision or from the same decks run alone in ngspice to read their waveforms. The comparisons of fingers, sources and modules come from AC runs at a frozen code.
+
+What it gained:
+
+- Frozen PSR at 1 MHz at the worst in-range code, 10 mA: -17.2 dB at tt (codes 7 to 10), -20.4 dB at ss_cold (codes 12 to 16) and -19.3 dB at ff_hot (codes 6 and 7), against -1.9 dB for the first cut. At 0.5 mA, code 0 gave -28 to -30 dB at every corner, but code 1 or 2 also stays in range there and gave -14.5 dB at ss_cold. With the loop running, tt gave -29.7 dB at 0.5 mA and -16.5 dB at 10 mA.
+- Phase margin at every in-range code, 50 pF to 2 nF: at least 47.6 degrees (ff_hot, 50 pF, 2 mA) with MOVED low.
+- VINT less VOUT from the operating point: 1 to 4 mV at every corner and load.
+
+What broke it:
+
+- With MOVED holding the high-pass node, the loop runs on the VFB pair alone. Its margin at ff_hot and 500 pF was -5.6 degrees at 0.5 mA and about 10 degrees at 2 mA (`loop_gain` deck with MOVED high). MOVED is high for most of any load change, so the regulator limit-cycled at ff_hot. The code toggled between 4 and 5 with VOUT swinging from 0.2 to 1.8 V, and `regulation` gave a mean of 1.216 V at 5 mA.
+- Through a 15 um resistor instead (a 5 MHz corner) the margin stayed but each slice's step on VINT still reached the pair. `regulation` gave a mean of 1.221 V at 5 mA at ff_hot and a light-step peak of 1.499 V at ss_cold. Both rows are met by the first cut.
+- The first stage slews its 4 pF at a few microamps, so VG moved at about 3 V/us. The 0.5 to 10 mA step fell to 0.40 V at ff_hot, 1.09 V at ss_cold and 1.15 V at tt.
+- The second M0 copy, gated by D1, stepped VINT by about 0.3 V at the first add and kicked VOUT to 1.47 V in the 50 pF light step at tt. Gated by D5, the peak was 1.352 V.
+
+The next attempt needs a VFB-only loop that is stable on its own at 500 pF and light load, and a first stage that slews several times faster. Both come before the replica weight.
+
+## Measurements on the second revision worth keeping
+
+- The kit's models bin by the total width of an instance, so an nf = 25 device is not 25 copies of its one-finger slice. At ss_cold the M2 to M5 ratio came out 31.8 instead of 25. Each finger drawn as its own instance brought the worst 10 mA frozen PSR at ss_cold from -15.3 to -24.7 dB, but tripled the transient CPU time (743 s against 245 s for 1 us). The revision went back to nf.
+- A PMOS current source on VINT passes supply ripple through its output conductance near triode and through its bias current. With an ideal source the 0.5 mA frozen PSR was -37 dB, with a plain mirror -22 dB.
+- With the lead-lag zero at 4 MHz, the margin at 0.5 mA and 50 pF was 10.5 degrees.
+- A loop gain from voltage injection alone overstated the gain, because VG's node is not low-impedance on either side of the break. `loop_gain` uses Middlebrook's double injection.
+- A larger D13 module (three more units) gained 0.8 dB at ss_cold, code 16, and cost margin down to 45.1 degrees.
+- The servo integrator with 1 by 4 um mirror devices gave a 5.5 mV sigma of VINT less VOUT over 10 samples (worst 14.1 mV). With 4 by 8 um mirrors and 3 by 6 um inputs, the sigma was 2.1 mV (worst 6.5 mV).
+- An nfet_01v8 of w = 0.42 um and l = 20 um also stops ngspice at ss with a negative Pclm. Standard PMOS integrator loads left VINT 250 mV high at ss_cold, so LVT loads were used.
+- A small segment's M3 in 1.17 um fingers gave a negative Vsat at ff and 85 C.
+- A first layout of that core was drawn in Magic and passed DRC and LVS (0.41 mm2). On the extracted core, `loop_gain` at tt, 0.5 mA and 50 pF gave 40.7 degrees against about 50 on the schematic. The extracted wiring on VINT was 593 fF against the 100 fF estimate, and VG carried 649 fF against 200 fF. A second placement that cut VINT to 267 fF gave 33 to 36 degrees. It had lost 34 fF from VINT to VG_AMP and 33 fF from VINT to VFB, which had acted as a feedforward path.
