@@ -60,10 +60,9 @@ clean:
 	rm -rf $(BUILD)
 
 # CROSSINGS
-# Each block's shortest bench at the four crossing corners, run by hand before the corners
-# close. The configuration lives outside signoff/ so that CI leaves it out. One bench at a
-# time with -j 2 keeps this to two ngspice runs, and a bench that fails or times out is
-# reported at the end without stopping the others.
+# The configuration lives outside signoff/ so that CI leaves it out. One bench at a time
+# with -j 2 keeps this to two ngspice runs. A bench that misses a row, fails or times out
+# is named at the end, and the others still run.
 CROSSINGS_DIR := $(BUILD)/crossings
 CROSSINGS_CONFIG := crossings/lynx_rail_crossings.toml
 CROSSINGS_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_high_passives,ss_cold_low_passives
@@ -82,4 +81,4 @@ crossings:
 	    $$sweep --out $(CROSSINGS_DIR)/$$bench > $(CROSSINGS_DIR)/$$bench.log 2>&1 || failed="$$failed $$bench"; \
 	  cat $(CROSSINGS_DIR)/$$bench.log; \
 	done; \
-	test -z "$$failed" || { echo "crossings: failed or timed out:$$failed"; exit 1; }
+	test -z "$$failed" || { echo "crossings: missed a row, failed or timed out:$$failed"; exit 1; }
