@@ -172,7 +172,7 @@ with its figure.
      - breaks the PSR rows
      - Amplifier modules joining with the segment groups, and the high-pass at 0.3 MHz
        with a fast corner after each move. Tried in the second revision (-17 to -20 dB at
-       10 mA), not in the netlists.
+       10 mA on its schematic), not in the netlists.
      - ``psr`` and ``psr_frozen`` at every in-range frozen code (AC), ``loop_gain``
    * - W1
      - At ff_hot the analog point sits above the window, HIGH stays asserted and the code

@@ -113,4 +113,5 @@ The next attempt needs a VFB-only loop that is stable on its own at 500 pF and l
 - The servo integrator with 1 by 4 um mirror devices gave a 5.5 mV sigma of VINT less VOUT over 10 samples (worst 14.1 mV). With 4 by 8 um mirrors and 3 by 6 um inputs, the sigma was 2.1 mV (worst 6.5 mV).
 - An nfet_01v8 of w = 0.42 um and l = 20 um also stops ngspice at ss with a negative Pclm. Standard PMOS integrator loads left VINT 250 mV high at ss_cold, so LVT loads were used.
 - A small segment's M3 in 1.17 um fingers gave a negative Vsat at ff and 85 C.
+- The remove budget bench measured the ceiling at codes 0 and 1. With small first segments, code 1 added about 0.1 mA, the code-1 sweep began above the trip at ss_cold, and the measure failed. The revision's bench measured the CEIL trip at code 4 against the FLOOR trip at code 5, around the first full segment.
 - A first layout of that core was drawn in Magic and passed DRC and LVS (0.41 mm2). On the extracted core, `loop_gain` at tt, 0.5 mA and 50 pF gave 40.7 degrees against about 50 on the schematic. The extracted wiring on VINT was 593 fF against the 100 fF estimate, and VG carried 649 fF against 200 fF. A second placement that cut VINT to 267 fF gave 33 to 36 degrees. It had lost 34 fF from VINT to VG_AMP and 33 fF from VINT to VFB, which had acted as a feedforward path.
