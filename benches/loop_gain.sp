@@ -13,12 +13,14 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* CORE AND AMPLIFIER WITH THE BREAK
-* Middlebrook's double injection at VG: a voltage source in series and a current source
-* into the gate side, one at a time.
-xcore vdd 0 vout vg vint vfb vhi vlo ceil floor ib_amp trim0 trim1 trim2 trim3 trim4
+* BIAS, DIVIDER AND CORE WITH THE BREAK
+* Middlebrook's double injection between the amplifier's output and VG: a voltage source
+* in series and a current source into the gate side, one at a time.
+xbias vdd 0 ib_amp ib_replica ib_clamp bias
+xdivider vdd 0 vout trim0 trim1 trim2 trim3 trim4 vfb vhi vlo divider
+cw_vfb vfb 0 20f
+xcore vdd 0 vout vg vg_amp vint vfb vref ib_amp ib_replica ib_clamp ceil floor
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
-xamp vdd 0 vref vfb vint vg_amp ib_amp error_amp
 vinj vg vg_amp dc 0 ac 1
 iinj 0 vg dc 0 ac 0
 

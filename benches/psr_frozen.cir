@@ -9,10 +9,12 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* CORE AND AMPLIFIER
-xcore vdd 0 vout vg vint vfb vhi vlo ceil floor ib_amp trim0 trim1 trim2 trim3 trim4
+* BIAS, DIVIDER AND CORE
+xbias vdd 0 ib_amp ib_replica ib_clamp bias
+xdivider vdd 0 vout trim0 trim1 trim2 trim3 trim4 vfb vhi vlo divider
+cw_vfb vfb 0 20f
+xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
-xamp vdd 0 vref vfb vint vg ib_amp error_amp
 
 * SEGMENT CODE
 vd1 d1 0 0

@@ -1,17 +1,19 @@
-.subckt lynx_core VDD VSS VOUT VG VINT VFB VHI VLO CEIL FLOOR IB_AMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt lynx_core VDD VSS VOUT VG VG_AMP VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16
 
-xbias VDD VSS IB_AMP IB_REPLICA IB_CLAMP bias
-xdivider VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VFB VHI VLO divider
+* The core holds what is drawn: the power stage with M0, the replica with Rint, the
+* error amplifier and the VG clamps. The bias and the divider sit in lynx_rail.
+* The amplifier drives VG_AMP, which the level above joins to VG. Keeping the two apart
+* at this level lets the stability bench break the loop between them.
 xpower VDD VSS VOUT VG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 power_stage
 xreplica VDD VSS VOUT VG VINT IB_REPLICA D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 replica
+xamp VDD VSS VREF VFB VINT VG_AMP IB_AMP error_amp
 xclamp VDD VSS VOUT VG IB_CLAMP CEIL FLOOR vg_clamp
 
 * ESTIMATED WIRE LOADS
-* VOUT runs across the 16 segments and the divider, VG across M0, M1 and the replica
+* VOUT runs across the 16 segments, VG across M0, M1 and the replica
 cw_vout VOUT VSS 1p
 cw_vg VG VSS 0.2p
 cw_vint VINT VSS 0.1p
-cw_vfb VFB VSS 20f
 
 .ends lynx_core

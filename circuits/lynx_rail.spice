@@ -1,9 +1,13 @@
 .subckt lynx_rail VDD VSS VOUT VREF CLK RST_N FREEZE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 params: supply=1.8
 
+* BIAS AND DIVIDER
+xbias VDD VSS IB_AMP IB_REPLICA IB_CLAMP bias
+xdivider VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VFB VHI VLO divider
+cw_vfb VFB VSS 20f
+
 * ANALOG CORE
-xcore VDD VSS VOUT VG VINT VFB VHI VLO CEIL FLOOR IB_AMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xcore VDD VSS VOUT VG VG VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 lynx_core
-xamp VDD VSS VREF VFB VINT VG IB_AMP error_amp
 
 * WINDOW
 xclock VDD VSS CLK CLK_INT clock_buffer
