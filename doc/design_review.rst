@@ -172,7 +172,10 @@ with its figure.
      - breaks the PSR rows
      - Amplifier modules joining with the segment groups, and the high-pass at 0.3 MHz
        with a fast corner after each move. Tried in the second revision (-17 to -20 dB at
-       10 mA on its schematic), not in the netlists.
+       10 mA on its schematic) and in a third attempt that limit-cycled at ff_hot (design
+       notes, "Third attempt at the replica loop in transients"), not in the netlists.
+       The rows stay open after three attempts; the next revision needs a class-AB stage
+       on VG.
      - ``psr`` and ``psr_frozen`` at every in-range frozen code (AC), ``loop_gain``
    * - W1
      - At ff_hot the analog point sits above the window, HIGH stays asserted and the code
@@ -211,7 +214,9 @@ with its figure.
        high-pass resistor loads Rint above the corner.
      - breaks load_step and the phase margin
      - High-pass driven from a follower on VINT, slew-limited servo. In the second
-       revision, holding the high-pass during MOVED left the VFB-only loop unstable.
+       revision, holding the high-pass during MOVED left the VFB-only loop unstable. The
+       third attempt showed that a nanoamp servo leaves VINT near the supply after every
+       load change, and a 0.1 V/us servo needs the high-pass at 1 MHz.
      - ``load_step``; project row ``replica_offset_settled``
    * - V4
      - At code 0 the window trips for tens of microamps, and at ff_hot one segment leaves

@@ -23,8 +23,8 @@ This is the first cut on transistors: every analog block is a schematic, the shi
 
 | Block | File | Contents |
 |---|---|---|
-| lynx_rail | circuits/lynx_rail.spice | top level, window comparators, clock buffer, shifter through d_cosim with its bridges |
-| lynx_core | circuits/lynx_core.spice | bias, divider, power stage, replica and clamps, with estimated wire loads |
+| lynx_rail | circuits/lynx_rail.spice | top level, bias, divider, window comparators, clock buffer, shifter through d_cosim with its bridges |
+| lynx_core | circuits/lynx_core.spice | the drawn core: power stage, replica, error amplifier and clamps, with estimated wire loads |
 | power_stage | circuits/power_stage.spice | M0 and 16 segments (M1, M3, M2) with their gate drivers |
 | replica | circuits/replica.spice | M0 copy, 16 slices, Rint, VINT servo |
 | error_amp | circuits/error_amp.spice | two matched NMOS pairs, PMOS gain stage on VG, compensation to VDD, VINT high-pass |
@@ -57,22 +57,22 @@ Every figure comes from the schematic (nothing is drawn in these netlists), from
 | Whole circuit from power-up, settled VOUT at 0.5, 5, 10 mA, tt | 1.31 to 1.39 V | 1.361 to 1.367 V | `function`, tt | met |
 | Same at every corner | 1.31 to 1.39 V | 1.350 to 1.392 V | `function`, ff_hot 0.5 mA | missed by 1.6 mV |
 | Phase margin, 50 pF to 2 nF, 0.5 to 10 mA, every in-range code | at least 45 deg | 50.7 deg | `loop_gain`, ss_cold 50 pF 0.5 mA | met |
-| Phase margin over 10 mismatch samples (project row) | at least 45 deg | 50.0 deg | `loop_gain`, tt 50 pF 0.5 mA | met |
+| Phase margin over 10 mismatch samples (project row) | at least 45 deg | 50.6 deg | `loop_gain`, tt 50 pF 0.5 mA | met |
 | PSR at 1 MHz, loop running | at most -25 dB | -19.2 to -5.7 dB | `psr`, ss_cold 10 mA | missed, no figure at ff_hot 10 mA (code moved) |
 | PSR at 1 MHz, code frozen, worst in-range code | at most -25 dB | -19.3 to -1.9 dB | `psr`, tt and ss_cold 10 mA | missed |
-| Same over 10 mismatch samples, 10 mA (project row) | at most -25 dB | -6.1 to -0.7 dB | `psr_frozen`, tt | missed |
+| Same over 10 mismatch samples, 10 mA (project row) | at most -25 dB | -4.5 to -0.4 dB | `psr_frozen`, tt | missed |
 | PSR at 10 MHz, code frozen (stretch) | at most -20 dB | -29.0 to -0.1 dB | `psr`, ss_cold 10 mA | missed |
 | Minimum VOUT, 0.5 to 10 mA in 1 us | at least 1.25 V | 1.014 V | `load_step`, tt | missed (met at ss_cold, 1.300 V) |
 | Mean VOUT with the code found at 1.8 V and 27 C kept | 1.31 to 1.39 V | 1.340 to 1.377 V | `regulation`, ff_hot | met |
-| Setpoint error after trim, 20 mismatch samples | within 10 mV | -2.2 to +2.4 mV | `trim`, tt | met |
-| Setpoint error before trim (code 16) | printed | -16.7 to +33.1 mV | `trim`, tt | |
+| Setpoint error after trim, 20 mismatch samples | within 10 mV | -2.0 to +1.5 mV | `trim`, tt | met |
+| Setpoint error before trim (code 16) | printed | -37.9 to +24.2 mV | `trim`, tt | |
 | Quiescent current at 0.5 mA | at most 320 uA | 191.8 uA | `quiescent`, tt | met |
 | Bias start-up from all-zero | at most 10 us | 0.23 us | `bias_startup`, ss_cold | met |
 | VINT less VOUT at 10 mA (project row) | within 40 mV | -33.7 mV | `loop_gain`, ff_hot | met |
 | VINT less VOUT at 0.5, 5, 10 mA, every in-range code (project row) | within 10 mV | -259 mV | `replica_dc`, ff_hot 0.5 mA | missed |
-| Same over 10 mismatch samples (project row) | within 10 mV | -244 mV | `replica_dc`, tt 0.5 mA | missed |
+| Same over 10 mismatch samples (project row) | within 10 mV | -249 mV | `replica_dc`, tt 0.5 mA | missed |
 | Comparator cycles asserted at the frozen settled point (project row) | 0 | 37 | `window_margin`, ff_hot 5 mA | missed (0 at tt and ss_cold) |
-| Same over 10 mismatch samples (project row) | 0 | 80 | `window_margin`, tt 5 mA | missed (6 of 30 sample runs) |
+| Same over 10 mismatch samples (project row) | 0 | 80 | `window_margin`, tt 10 mA | missed (7 of 30 sample runs) |
 | Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
 | Same at 50 pF (project row) | at most 1.45 V | 1.712 V | `light_step`, ff_hot | missed (met at ss_cold, 1.439 V) |
 | Ceiling less one segment less the floor flag (project row) | at least 0 mA | 1.66 to 2.04 mA | `remove_budget`, ss_cold | met |

@@ -18,8 +18,8 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | Parameter | Condition | Best or min | Typ (tt) | Worst or max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output voltage, settled | 0.5 to 10 mA, code kept from 1.8 V and 27 C | 1.340 | 1.355 to 1.362 | 1.377 | V | schematic, `regulation` |
-| Setpoint error before trim | code 16, 20 mismatch samples, tt | -16.7 | | +33.1 | mV | schematic, `trim` |
-| Setpoint error after trim | procedure's rule, same samples | -2.2 | | +2.4 | mV | schematic, `trim` |
+| Setpoint error before trim | code 16, 20 mismatch samples, tt | -37.9 | | +24.2 | mV | schematic, `trim` |
+| Setpoint error after trim | procedure's rule, same samples | -2.0 | | +1.5 | mV | schematic, `trim` |
 | Trim step | one code | | 5 | | mV | divider ratio |
 | Quiescent current | 0.5 mA load | | 191.8 | | uA | schematic, `quiescent` |
 | PSR at 1 MHz, code frozen | 0.5 mA, worst in-range code | -19.3 | -18.7 | -16.8 | dB | schematic, `psr` |

@@ -115,3 +115,13 @@ The next attempt needs a VFB-only loop that is stable on its own at 500 pF and l
 - A small segment's M3 in 1.17 um fingers gave a negative Vsat at ff and 85 C.
 - The remove budget bench measured the ceiling at codes 0 and 1. With small first segments, code 1 added about 0.1 mA, the code-1 sweep began above the trip at ss_cold, and the measure failed. The revision's bench measured the CEIL trip at code 4 against the FLOOR trip at code 5, around the first full segment.
 - A first layout of that core was drawn in Magic and passed DRC and LVS (0.41 mm2). On the extracted core, `loop_gain` at tt, 0.5 mA and 50 pF gave 40.7 degrees against about 50 on the schematic. The extracted wiring on VINT was 593 fF against the 100 fF estimate, and VG carried 649 fF against 200 fF. A second placement that cut VINT to 267 fF gave 33 to 36 degrees. It had lost 34 fF from VINT to VG_AMP and 33 fF from VINT to VFB, which had acted as a feedforward path.
+
+## Third attempt at the replica loop in transients
+
+The third attempt kept the second revision's leaves and changed one thing at a time against its two transient failures. Every figure is schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C -j 1` on that netlist set (kept on the local branch core-rev3), with the waveforms read from the same decks rerun in ngspice with more vectors saved.
+
+- MOVED for 3 cycles instead of 16 (`make shifter MOVED_CYCLES=3`), so the loop runs on the VFB pair alone for 30 ns after a move. The margin with MOVED low was unchanged (47.7 degrees worst at ff_hot, `loop_gain`). `regulation` at ff_hot gave 1.294 V at 5 mA (1.216 V with 16 cycles) and a light-step peak of 1.537 V, and `load_step` fell to 0.605 V. The waveforms show the cause, and it is not MOVED: VINT sits at 1.87 V while VOUT is at 1.35 V after every load change, because the nanoamp integrator moves the sink's gate by about 75 uV/us. The replica path is then saturated and the code cycles between 4 and 6 with VOUT swinging from 0.7 to 1.8 V.
+- The servo tail back at 2 uA (0.1 V/us at the sink's gate) and the high-pass corner at 1 MHz, so that the ramp's offset stays near 16 mV. VINT now follows the load within a few microseconds, but `regulation` at ff_hot gave 1.216 V at 5 mA and `load_step` 0.443 V. The code cycles between 4 and 5. After D5 joins, VOUT rises 0.25 V in 0.15 us while VG moves 0.05 V, so M0 cannot give up a full segment (about 2 mA at ff_hot) before the window takes the segment out again. `psr` at tt gave -15.5 dB frozen at 10 mA and -13.5 dB at 0.5 mA (code 1), and -25.2 dB with the loop running at 0.5 mA.
+- The gain stage on VG at four times its current (10 uA base, 7.5 uA for each module) to let VG follow a segment. The crossover moved from about 8 MHz to 25 to 50 MHz and the margin at ff_hot fell to -4.4 degrees at 50 pF and 0.5 mA (`loop_gain`), with `load_step` at 0.722 V.
+
+The attempt is set aside. Its measurements place the limit in the amplifier's output stage: VG must slew several volts per microsecond in both directions while the small-signal gain of the stage stays where the lead-lag was tuned, which needs a class-AB stage on VG and its own compensation. With three recorded attempts the PSR rows stay open. The best worst-case frozen figure measured is the second revision's -14.5 dB (ss_cold, 0.5 mA, code 1 or 2), with -17.2 dB at 10 mA (tt), against the first cut's -1.9 dB that the netlists in circuits/ still give.
