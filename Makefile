@@ -9,9 +9,9 @@ SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
 SHIFTER_PARAMETERS := HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE) MOVED_CYCLES=$(MOVED_CYCLES)
 
-.PHONY: all shifter divider test function signoff trim-part crossings clean FORCE
+.PHONY: all shifter divider layout test function signoff trim-part crossings clean FORCE
 
-all: shifter divider
+all: shifter divider layout
 
 # MAIN JOB
 # the whole regulator from power-up through its loads, at the typical corner
@@ -24,6 +24,7 @@ test: all
 
 signoff: all
 	signoff run signoff/lynx_rail.toml
+	signoff run signoff/lynx_core.toml
 
 # one tester insertion of the production trim on the schematic at tt, two runs of about ten minutes
 trim-part: shifter
@@ -35,6 +36,24 @@ divider:
 	@mkdir -p $(BUILD)
 	python3 scripts/gen_divider.py --output $(BUILD)/divider.spice
 	cmp $(BUILD)/divider.spice circuits/divider.spice
+
+# LAYOUT
+# The core drawn by Magic from its netlists, and the schematic that LVS compares it with.
+LAYOUT_DIR := $(BUILD)/layout
+CORE_SOURCES := $(addprefix circuits/,lynx_core.spice power_stage.spice replica.spice error_amp.spice vg_clamp.spice)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_DIR)/lynx_core.gds $(LAYOUT_DIR)/lynx_core.spice
+
+$(LAYOUT_DIR)/lynx_core.gds: layout/lynx_core.tcl $(CORE_SOURCES)
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/lynx_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { cat $(LAYOUT_DIR)/magic.log; exit 1; }
+	@test -f $@ || { cat $(LAYOUT_DIR)/magic.log; echo "magic wrote no $@"; exit 1; }
+
+$(LAYOUT_DIR)/lynx_core.spice: layout/lvs_reference.py $(CORE_SOURCES)
+	@mkdir -p $(@D)
+	python3 layout/lvs_reference.py --generic $@
 
 # SHIFTER
 shifter: $(SHIFTER_LIB)
