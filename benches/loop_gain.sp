@@ -1,6 +1,8 @@
 Lynx-rail enhancer loop gain, broken at VG, at every in-range code
 
 .include $ROOT/circuits/lynx_core.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/divider.spice
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
