@@ -115,3 +115,60 @@ The next attempt needs a VFB-only loop that is stable on its own at 500 pF and l
 - A small segment's M3 in 1.17 um fingers gave a negative Vsat at ff and 85 C.
 - The remove budget bench measured the ceiling at codes 0 and 1. With small first segments, code 1 added about 0.1 mA, the code-1 sweep began above the trip at ss_cold, and the measure failed. The revision's bench measured the CEIL trip at code 4 against the FLOOR trip at code 5, around the first full segment.
 - A first layout of that core was drawn in Magic and passed DRC and LVS (0.41 mm2). On the extracted core, `loop_gain` at tt, 0.5 mA and 50 pF gave 40.7 degrees against about 50 on the schematic. The extracted wiring on VINT was 593 fF against the 100 fF estimate, and VG carried 649 fF against 200 fF. A second placement that cut VINT to 267 fF gave 33 to 36 degrees. It had lost 34 fF from VINT to VG_AMP and 33 fF from VINT to VFB, which had acted as a feedforward path.
+
+## Core layout
+
+The core is drawn in Magic by `layout/lynx_core.tcl`, which reads the core's netlists, flattens them and places every device from the kit's generators in rows. Each row has a channel of metal4 tracks below it, one for each net, and nets that leave a row run on metal3 trunks in the left margin. `make layout` writes build/layout/lynx_core.gds and the LVS schematic (the netlists less their cw_ estimates). The floorplan is as follows:
+
+- M0 is placed in two halves with the M0 copy between them. The sixteen segments are placed in columns out from M0, odd ones to the left and even ones to the right, in four rows (M1, M3, M2, gate drivers). Each replica slice sits between the two halves of the segment device that it copies. A shorted dummy closes each end of the M1, M3 and M2 rows.
+- Rint leads the servo row just below the array.
+- The amplifier is one low row. Each input device is split into two single-finger halves in ABBA order, so each pair shares one centroid.
+- The clamps take a PMOS row and an NMOS row, and the three MIM capacitors take a last row.
+- VDD and VOUT run on 8 um metal4 tracks under 6.8 um metal5 straps, with 16 um metal3 trunks. At 47 and 29 mOhm/sq the worst route, from the VOUT port to the far end of the M2 row's track, is 1.46 Ohm. 10 mA drawn wholly at that end drops 14.6 mV, and the VDD route to the far end of the M0 row drops 13.0 mV. The figures come from the drawn lengths and widths, as the script's comment gives them.
+
+`signoff run signoff/lynx_core.toml` gives zero DRC errors in both the KLayout deck and Magic's full rules, an LVS match (218 devices, 29 ports) and a capacitance-only extraction, and then runs `loop_gain` on the extracted core with the bias and divider schematics. The run ends in SIGNOFF PASS. The core measures 641.8 um x 508.5 um, 0.326 mm2 (`scripts/plot_layout.py`, which drew doc/lynx_core_layout.png from the same GDS).
+
+Phase margin of the replica loop, worst over the in-range codes, extracted layout from `signoff run signoff/lynx_core.toml` against the schematic from `signoff sim signoff/lynx_core.toml loop_gain --schematic`. That schematic is the LVS one, without the cw_ estimates. With them, `signoff sim signoff/lynx_rail.toml loop_gain --corner tt` gives 51.3 degrees at 50 pF and 0.5 mA.
+
+| Corner | Load | 50 pF, schematic | 50 pF, extracted | 2 nF, schematic | 2 nF, extracted |
+|---|---|---|---|---|---|
+| tt | 0.5 mA | 52.3 deg | 46.7 deg | 93.9 deg | 89.3 deg |
+| tt | 10 mA | 82.8 deg | 82.1 deg | 87.9 deg | 86.2 deg |
+| ss_cold | 0.5 mA | 51.8 deg | 46.2 deg | 91.4 deg | 86.1 deg |
+| ss_cold | 10 mA | 88.1 deg | 87.4 deg | 84.5 deg | 83.6 deg |
+| ff_hot | 0.5 mA | 54.2 deg | 49.1 deg | 99.0 deg | 95.6 deg |
+| ff_hot | 10 mA | 72.5 deg | 72.1 deg | 92.2 deg | 88.2 deg |
+
+Wiring capacitance of the extracted core, summed over every capacitor on the net in the netlist that the same run leaves in build/signoff/lynx_core/netlists/lynx_core.spice:
+
+| Net | Estimate (cw_) | Extracted | Largest parts |
+|---|---|---|---|
+| VINT | 100 fF | 711 fF | 221 fF to VHP along the edge of the high-pass MIM, 101 fF to VSS, 99 fF to VOUT |
+| VG | 200 fF | 638 fF | 300 fF to VDD, 88 fF to VSS |
+| VOUT | 1 pF | 2160 fF | 662 fF to VDD, 386 fF to VSS |
+| VFB | none (20 fF in the bench, outside the core) | 93 fF | 22 fF each to VINT and VREF |
+| V1, V1B, ND (amplifier) | none | 38, 39 and 29 fF | |
+
+The margin is lost at the 50 pF, 0.5 mA points, where the crossover is highest (6 to 7 MHz). At 10 mA and at 2 nF the extracted figures stay within 6 degrees of the schematic.
+
+### Margin lost on the amplifier's inner nodes
+
+The first placement followed the set-aside revision's floorplan, with the amplifier in two rows and the capacitors together in a last row. `signoff sim signoff/lynx_core.toml loop_gain --corner tt --at iload=0.5m --at cload=50p` gave 45.1 degrees extracted against 52.3 on the schematic. We reran the run deck that the command left, in ngspice, with the extracted capacitors removed net by net:
+
+- With no wiring capacitance the margin was 52.3 degrees, the figure of the schematic without estimates, so the extracted devices, one for each finger, cost nothing here.
+- Keeping only the capacitors on the amplifier's inner nodes gave 45.3 degrees. Keeping only those on V1 (52 fF), V1B (66 fF), VHP or ND alone gave 49.3, 49.9, 50.7 and 51.3 degrees. These nodes carry no wire load in the schematic, and their poles sit near the crossover.
+- Without VINT's wiring the margin rose to 47.8 degrees. Without the wiring on VG it fell to 42.9, and without that on VOUT to 43.7, so those loads help the margin.
+
+V1, V1B and ND spanned both amplifier rows and ran through trunks. The amplifier's transistors and its high-pass resistor now form one row with the three nets in its own channel. A first version of that row also held the two 50 um MIM capacitors, whose height made every pin drop about 30 um to the channel, and V1 rose to 63 fF. With the capacitors in their own row, V1 fell to 38 fF, V1B to 39 fF and ND to 29 fF, and the margin at tt, 50 pF, 0.5 mA rose to 46.8 degrees (46.4 at ss_cold).
+
+We also tried 1.5 um of extra space around the tracks of VINT and of the amplifier's inner nodes. The margin fell by 0.2 to 0.3 degrees, because VINT lost coupling to VG_AMP and VFB (15 and 9 fF left of 35 and 21 fF). Removing that coupling alone in the first placement cost 0.4 and 0.7 degrees, the same feedforward effect that the second revision's layout showed. The spacing was dropped.
+
+Widening the supply tracks from 6 to 8 um and the trunks from 12 to 16 um, for the IR drop above, then cost 0.2 degrees and gave the figures in the table. The worst point keeps 1.2 degrees over the 45 degree row, at ss_cold, 50 pF, 0.5 mA. No circuit size was changed. VINT's wiring (490 fF without the MIM edge) is the next place to gain margin, by joining the M3 and M2 rows' VINT tracks in one channel.
+
+### Whole circuit on the extracted core
+
+signoff/lynx_rail.toml still simulates the core's schematic. As a trial, a copy of it listed lynx_core as a library cell with the layout key in place of its four leaves, which the configuration accepts. `signoff sim CONFIG load_step --corner tt` then ran on the extracted core in 720 s of CPU, against 148 s on the schematic, and the minimum VOUT fell from 1.014 to 0.885 V (the row asks for 1.25 V and is missed on both). The extracted core has one device for each finger and about 4,000 capacitors, which accounts for the time. The configuration keeps the schematic until the whole-circuit transients fit their time.
+
+### Planted layout fault
+
+`tests/faults/input_pair_gates_crossed.patch` gives the second halves of the VFB pair each other's gate track. `signoff run signoff/lynx_core.toml` reports it caught by LVS, with the layout's VFB and VREF each on one more lvt gate than the schematic's.
