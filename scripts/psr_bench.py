@@ -15,6 +15,7 @@ FROZEN_TEMPLATE = ROOT / "benches" / "psr_frozen.cir"
 LOOP_TEMPLATE = ROOT / "benches" / "psr_loop.cir"
 CORE = ROOT / "circuits" / "lynx_core.spice"
 RAIL = ROOT / "circuits" / "lynx_rail.spice"
+FROZEN_CELLS = ("lynx_core", "bias", "divider")
 
 CODES = range(17)
 STILL_SPAN = 0.5  # code steps over the loop-running window
@@ -24,6 +25,7 @@ SPICE_VALUE = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*", re.IGNORECA
 FROZEN_PREFIX = "frozen code"
 FROZEN_MEASURED = re.compile(r"frozen code (\d+) 1mhz_db (\S+) 10mhz_db (\S+)")
 FROZEN_SKIPPED = re.compile(r"frozen code (\d+) out of range(?: .*)?")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class PsrError(Exception):
@@ -54,6 +56,17 @@ def fill(template, values):
             raise PsrError(f"deck template has no {placeholder} placeholder")
         text = text.replace(placeholder, str(value))
     return text
+
+
+def missing_cells(netlist_text, cells=FROZEN_CELLS):
+    """Netlists of the cells that the sign-off netlist does not define.
+
+    Under the regulator's configuration the netlist holds the leaf cells, so the core's
+    own file is added; under the drawn core's it holds the extracted core alone, so the
+    bias and the divider, which are not drawn, come from their schematics.
+    """
+    defined = {match.group(1).lower() for match in SUBCKT.finditer(netlist_text)}
+    return [ROOT / "circuits" / f"{cell}.spice" for cell in cells if cell not in defined]
 
 
 def deck(title, includes, body):
@@ -183,7 +196,8 @@ def main(argv=None):
 
     # FROZEN CODES, AC
     body = fill(FROZEN_TEMPLATE.read_text(), load)
-    text = deck("* Lynx-rail supply rejection at every frozen code", [header, netlist, CORE], body)
+    extra = missing_cells(Path(netlist).read_text())
+    text = deck("* Lynx-rail supply rejection at every frozen code", [header, netlist, *extra], body)
     stdout = simulate(text, workdir / "psr_frozen.cir", "the frozen-code rejection")
     results = parse_frozen(stdout)
     for line in code_lines(results) + frozen_figures(results):

@@ -198,3 +198,13 @@ def test_command_refuses_a_load_that_is_not_a_value(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "not a SPICE value" in result.stderr
+
+
+def test_leaf_netlist_takes_the_core_file():
+    text = ".subckt power_stage VDD\n.ends\n.subckt bias VDD\n.ends\n.SUBCKT divider VDD\n.ends\n"
+    assert [path.name for path in psr_bench.missing_cells(text)] == ["lynx_core.spice"]
+
+
+def test_extracted_core_takes_bias_and_divider():
+    text = "* extracted\n.subckt lynx_core VDD VSS VOUT\n.ends lynx_core\n"
+    assert [path.name for path in psr_bench.missing_cells(text)] == ["bias.spice", "divider.spice"]

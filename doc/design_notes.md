@@ -136,7 +136,7 @@ The core is drawn in Magic by `layout/lynx_core.tcl`, which reads the core's net
 - The clamps take a PMOS row and an NMOS row, and the three MIM capacitors take a last row.
 - VDD and VOUT run on 8 um metal4 tracks under 6.8 um metal5 straps, with 16 um metal3 trunks. At 47 and 29 mOhm/sq the worst route, from the VOUT port to the far end of the M2 row's track, is 1.46 Ohm. 10 mA drawn wholly at that end drops 14.6 mV, and the VDD route to the far end of the M0 row drops 13.0 mV. The figures come from the drawn lengths and widths, as the script's comment gives them.
 
-`signoff run signoff/lynx_core.toml` gives zero DRC errors in both the KLayout deck and Magic's full rules, an LVS match (218 devices, 29 ports) and a capacitance-only extraction, and then runs `loop_gain` on the extracted core with the bias and divider schematics. The run ends in SIGNOFF PASS. The core measures 641.8 um x 508.5 um, 0.326 mm2 (`scripts/plot_layout.py`, which drew doc/lynx_core_layout.png from the same GDS).
+`signoff run signoff/lynx_core.toml` gives zero DRC errors in both the KLayout deck and Magic's full rules, an LVS match (218 devices, 29 ports) and a capacitance-only extraction, and then runs `loop_gain` and the frozen-code PSR on the extracted core with the bias and divider schematics. The margin row is met, and the PSR row misses as it does on the schematic, so the run ends SIGNOFF OPEN. The core measures 641.8 um x 508.5 um, 0.326 mm2 (`scripts/plot_layout.py`, which drew doc/lynx_core_layout.png from the same GDS).
 
 Phase margin of the replica loop, worst over the in-range codes, extracted layout from `signoff run signoff/lynx_core.toml` against the schematic from `signoff sim signoff/lynx_core.toml loop_gain --schematic`. That schematic is the LVS one, without the cw_ estimates. With them, `signoff sim signoff/lynx_rail.toml loop_gain --corner tt` gives 51.3 degrees at 50 pF and 0.5 mA.
 
@@ -160,6 +160,16 @@ Wiring capacitance of the extracted core, summed over every capacitor on the net
 | V1, V1B, ND (amplifier) | none | 38, 39 and 29 fF | |
 
 The margin is lost at the 50 pF, 0.5 mA points, where the crossover is highest (6 to 7 MHz). At 10 mA and at 2 nF the extracted figures stay within 6 degrees of the schematic.
+
+Frozen PSR at the worst in-range code, extracted core, from `signoff sim signoff/lynx_core.toml psr_frozen --corner tt,ss_cold,ff_hot`, at 500 pF:
+
+| Corner | 1 MHz, 0.5 mA | 1 MHz, 10 mA | 10 MHz, 0.5 mA | 10 MHz, 10 mA |
+|---|---|---|---|---|
+| tt | -18.4 dB | -1.2 dB | -27.9 dB | -2.7 dB |
+| ss_cold | -19.1 dB | -1.7 dB | -28.0 dB | -0.1 dB |
+| ff_hot | -16.5 dB | -6.9 dB | -27.7 dB | -4.8 dB |
+
+The schematic gives -18.7 and -1.9 dB at tt, so the layout moves the rejection by under 1 dB and the miss at 10 mA is the circuit's.
 
 ### Margin lost on the amplifier's inner nodes
 
