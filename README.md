@@ -2,7 +2,7 @@
 
 Lynx-rail is a 1.35 V capacitorless supply for the transimpedance front end of an optical-link receiver, on SKY130. It is an analog-assisted digital LDO: sixteen switched PMOS segments follow the load, and an always-on saturated device M0, driven by a replica analog loop, takes up the rest and rejects supply ripple. It delivers 0.5 to 10 mA from a 1.62 to 1.98 V input over -20 to 85 C, with a 5-bit setpoint trim and the production procedure that sets it. The replica loop follows the reference paper, "An Analog-Assisted Digital Capacitorless LDO With PSR Enhancer" (IEEE Transactions on Industrial Electronics, 2018), section II-B, with the replica sliced along with the segments.
 
-This is the first cut on transistors: every analog block is a schematic, the shifter is SystemVerilog run inside ngspice through d_cosim and Verilator, and nothing is drawn yet.
+This is the first cut on transistors: every analog block is a schematic, the shifter is SystemVerilog run inside ngspice through d_cosim and Verilator, and the core (power stage with M0, replica with Rint, error amplifier and clamps) is drawn in Magic.
 
 ## Block diagram
 
@@ -50,7 +50,7 @@ This is the first cut on transistors: every analog block is a schematic, the shi
 
 ## Results
 
-Every figure comes from the schematic (nothing is drawn in these netlists), from `signoff sim signoff/lynx_rail.toml BENCH --corner C` of each bench at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), the same benches that the full run of `signoff run signoff/lynx_rail.toml` in CI makes. That run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
+The figures below are schematic unless marked extracted, from `signoff sim signoff/lynx_rail.toml BENCH --corner C` of each bench at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), the same benches that the full run of `signoff run signoff/lynx_rail.toml` in CI makes. That run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
 
 | Row | Specification | Result (schematic) | Where | Status |
 |---|---|---|---|---|
@@ -76,12 +76,20 @@ Every figure comes from the schematic (nothing is drawn in these netlists), from
 | Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
 | Same at 50 pF (project row) | at most 1.45 V | 1.712 V | `light_step`, ff_hot | missed (met at ss_cold, 1.439 V) |
 | Ceiling less one segment less the floor flag (project row) | at least 0 mA | 1.66 to 2.04 mA | `remove_budget`, ss_cold | met |
+| Phase margin on the extracted core, 50 pF and 2 nF, 0.5 and 10 mA | at least 45 deg | 46.2 deg (extracted) | `loop_gain` in `signoff/lynx_core.toml`, ss_cold 50 pF 0.5 mA | met |
+| PSR at 1 MHz, code frozen, on the extracted core | at most -25 dB | -19.1 to -1.2 dB (extracted) | `psr_frozen` in `signoff/lynx_core.toml`, tt 10 mA | missed |
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
-Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. A second core revision that raised the frozen PSR at 10 mA to -17 to -20 dB was set aside because it limit-cycled at ff_hot (design notes). `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result, failures too. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. A second core revision that raised the frozen PSR at 10 mA to -17 to -20 dB was set aside because it limit-cycled at ff_hot, and a third attempt on it found the limit in the amplifier's output stage (design notes). `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result, failures too. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
 
 ![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
+
+## Core layout
+
+The core is drawn in Magic by `make layout` (`layout/lynx_core.tcl`) and signed off alone by `signoff run signoff/lynx_core.toml`: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match and a capacitance-only extraction. It measures 641.8 um x 508.5 um (0.326 mm2), and the VDD and VOUT straps drop at most 14.6 mV at 10 mA. On the extracted core the replica loop keeps at least 46.2 degrees of phase margin (ss_cold, 50 pF, 0.5 mA, against 51.8 on the schematic without wire estimates), and the frozen PSR is within 1 dB of the schematic's. The whole-circuit benches still simulate the core's schematic, because on the extracted core they run about five times slower (design notes, core layout).
+
+![Drawn core](doc/lynx_core_layout.png)
 
 ## Trim procedure
 
@@ -89,11 +97,11 @@ Where a range is given, it runs from the best to the worst figure over the corne
 
 ## Running it
 
-The project needs `signoff`, the machine's sign-off command, as well as ngspice 45 with Verilator (d_cosim), Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs `signoff`, the machine's sign-off command, as well as ngspice 45 with Verilator (d_cosim), Magic, Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ```
 make function    # main job: the whole regulator from power-up through its loads, at tt
 make test        # tests: shifter co-simulation and trim procedure (pytest)
 ```
 
-`make signoff` runs every check, and `.ci/run` does all of it from a clean clone.
+`make layout` draws the core into build/layout/. `make signoff` runs every check of the regulator and of the drawn core, and `.ci/run` does all of it from a clean clone.
