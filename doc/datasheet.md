@@ -1,6 +1,6 @@
 # Lynx-rail datasheet (first cut)
 
-Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, from `signoff sim` of the named bench of `signoff/lynx_rail.toml` at tt, ss_cold and ff_hot; no layout is drawn for these netlists, so none is extracted. The table of every row at every corner is in the README.
+Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, from `signoff sim` of the named bench of `signoff/lynx_rail.toml` at tt, ss_cold and ff_hot, unless it is marked extracted, in which case it comes from `signoff run signoff/lynx_core.toml` on the drawn core. The table of every row at every corner is in the README.
 
 ## Operating conditions
 
@@ -26,13 +26,18 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | PSR at 1 MHz, code frozen | 10 mA, worst in-range code | -8.2 | -1.9 | -1.9 | dB | schematic, `psr` |
 | PSR at 1 MHz, loop running | 10 mA, tt and ss_cold (at ff_hot the code moved) | -7.1 | -7.1 | -5.7 | dB | schematic, `psr` |
 | Enhancer phase margin | every in-range code | 50.7 | | | deg | schematic, `loop_gain` |
+| PSR at 1 MHz, code frozen | 0.5 mA, worst in-range code, drawn core | -19.1 | -18.4 | -16.5 | dB | extracted, `psr_frozen` |
+| PSR at 1 MHz, code frozen | 10 mA, worst in-range code, drawn core | -6.9 | -1.2 | -1.2 | dB | extracted, `psr_frozen` |
+| Enhancer phase margin | every in-range code, drawn core | 46.2 | 46.7 | | deg | extracted, `loop_gain` |
 | Bias start-up | from all-zero | | 0.06 | 0.23 | us | schematic, `bias_startup` |
 
 The PSR rows of the specification (-25 dB at 1 MHz) and the load-step row (at least 1.25 V) are not met by this cut.
 
 ## Area
 
-Not known yet: the core is not drawn.
+The drawn core (power stage with M0, replica with Rint, error amplifier and clamps) measures 641.8 um x 508.5 um, 0.326 mm2, from `make layout`. The bias, divider, window comparators, clock buffer and shifter are not drawn yet, so the macro's area is not known.
+
+![Drawn core](lynx_core_layout.png)
 
 ## Trim procedure
 
