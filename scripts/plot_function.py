@@ -12,7 +12,7 @@ from ngspice_run import kit_library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["power_stage", "replica", "error_amp", "vg_clamp", "divider", "window_comparator",
-              "bias", "clock_buffer"]
+              "bias", "clock_buffer", "vout_pulldown"]
 SEGMENTS = 16
 
 
@@ -21,7 +21,7 @@ def build_deck(raw_path):
     kit = kit_library()
     bench = (ROOT / "benches" / "function.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = bench.split("\n", 1)
-    signals = "v(vout) " + " ".join(f"v(xdut.d{k})" for k in range(1, SEGMENTS + 1))
+    signals = "v(vout) v(vdd) " + " ".join(f"v(xdut.d{k})" for k in range(1, SEGMENTS + 1))
     body = re.sub(r"^save .*$", f"save {signals}", body, flags=re.MULTILINE)
     body = re.sub(r"^(tran .*)$", rf"\1\nwrite {raw_path} {signals}", body, flags=re.MULTILINE)
     cells = "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
