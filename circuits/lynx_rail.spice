@@ -14,9 +14,6 @@ xclock VDD VSS CLK CLK_INT clock_buffer
 xlow VDD VSS VREF VLO CLK_INT LOW window_comparator
 xhigh VDD VSS VHI VREF CLK_INT HIGH window_comparator
 
-* OUTPUT PULL-DOWN
-xpulldown VDD VSS VOUT HIGH FLOOR D1 vout_pulldown
-
 * SHIFTER
 * The d_cosim model (shifter_logic) is declared in the deck, which knows where the
 * build put the shared object. The dac levels follow the supply parameter.

@@ -12,7 +12,7 @@ from ngspice_run import kit_library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["power_stage", "replica", "error_amp", "vg_clamp", "divider", "window_comparator",
-              "bias", "clock_buffer", "vout_pulldown"]
+              "bias", "clock_buffer"]
 SEGMENTS = 16
 
 
