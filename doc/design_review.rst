@@ -231,13 +231,14 @@ with its figure.
      - PSR measured on a moving code
      - A project row: the code span over the last 2 us of each settled load is zero at
        every corner.
-     - not built, listed in ``signoff/pending``
+     - project row ``code_still`` (``function``), missed and listed in ``signoff/pending``
    * - C2
      - From the all-zero state VOUT reaches 1.63 V at tt before the loop takes hold.
      - stresses the receiver's front end
      - A project row: VOUT at most 1.45 V from power-up at every corner. The second
        revision turned the floor clamp on only with a segment on.
-     - not built, listed in ``signoff/pending``
+     - project row ``powerup_vout_max`` (``function``), missed and listed in
+       ``signoff/pending``
    * - C3
      - The whole-circuit load step right after a release (S3) is not run.
      - breaks the load-step row in a sequence the bench did not run

@@ -75,6 +75,8 @@ Every figure comes from the schematic (nothing is drawn in these netlists), from
 | Same over 10 mismatch samples (project row) | 0 | 80 | `window_margin`, tt 5 mA | missed (6 of 30 sample runs) |
 | Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
 | Same at 50 pF (project row) | at most 1.45 V | 1.712 V | `light_step`, ff_hot | missed (met at ss_cold, 1.439 V) |
+| Maximum VOUT from power-up until the first load has settled (project row) | at most 1.45 V | 1.466 to 1.747 V | `function`, ff_hot | missed |
+| Segment code span over the last 2 us of each settled load (project row) | 0 | 0 to 2 | `function`, tt 5 mA and ss_cold 0.5 mA | missed |
 | Ceiling less one segment less the floor flag (project row) | at least 0 mA | 1.66 to 2.04 mA | `remove_budget`, ss_cold | met |
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |

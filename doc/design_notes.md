@@ -60,7 +60,45 @@ At 5 mA with code 0 the CEIL flag stayed low although M0 carried 5 mA. The casco
 
 ## Start-up overshoot
 
-From the all-zero state VOUT rises to 1.63 V at tt before the loop takes hold (see the function plot), with FLOOR and HIGH asserted and the code already at 0. M0's floor clamp keeps 0.2 mA flowing into a load that draws nothing until the supply is up, and only the divider's 10 uA pulls VOUT back. The function bench lets the load start at 3 us, as the receiver's front end would, and the settled figures are taken well after. The overshoot is recorded here and is not yet bounded by a row.
+From the all-zero state the loop takes hold only when the supply is nearly up, at 1.75 us at tt and 2.15 us at ss_cold in the function bench. VOUT then rises from 0 V at 2 to 3.5 V/us, with M0 carrying 1 to 1.75 mA into the 500 pF. When VOUT crosses VHI, VG must still rise by 0.04 to 0.13 V against the supply to bring M0 down to its floor. It rises at about 0.4 V/us at tt, while VINT falls through the amplifier's high-pass input, and VOUT runs on above the window. After that, with no load, M0's floor current less the divider's 10 uA keeps charging VOUT until the load starts at 3 us. `powerup_vout_max` is missed at every corner.
+
+| Corner | VOUT when FLOOR is first asserted | Peak before the first load has settled |
+|---|---|---|
+| tt | 1.531 V at 2.40 us | 1.635 V at 3.05 us |
+| ss_cold | 1.493 V at 3.15 us | 1.493 V at 3.15 us |
+| ff_hot | 1.493 V at 2.00 us | 1.743 V at 3.07 us |
+
+These figures are schematic, from the function deck run alone in ngspice on these netlists with its waveforms written out. `signoff sim signoff/lynx_rail.toml function --corner C` on the same netlists gives the row's figures, 1.633 V at tt, 1.466 V at ss_cold and 1.747 V at ff_hot. The run alone sets the solver options inside the deck's control section rather than before it, and lands 27 mV higher at ss_cold, so its waveforms are read for their sequence rather than to the millivolt.
+
+We tried a pull-down on VOUT, sinking 0.48 to 0.59 mA through about 2.3 kOhm of res_high_po while HIGH and FLOOR were both asserted at code 0, and took it out again. It removed the slow climb, but it could not start before FLOOR, and it broke a met row. The figures are schematic, from `signoff sim` of each bench with the pull-down in place:
+
+- The power-up peak fell to 1.545 V at tt, 1.466 V at ss_cold and 1.551 V at ff_hot, still above 1.45 V. FLOOR is the only flag that tells M0's current from a load's, and M0 really is above its floor while VOUT overshoots.
+- In the 500 pF light step at ff_hot (`regulation`) the peak rose from 1.435 to 1.462 V. Right after the window removes the first segment, M0 sits at its floor and HIGH is still asserted, so the pull-down added its current to the 1 mA load for 20 to 30 ns. VOUT dipped to 1.292 V instead of 1.306 V, and the segment added next overshot further (a 3 us cut of the same deck, run alone with its waveforms).
+- The 50 pF light step (1.562, 1.439 and 1.712 V at tt, ss_cold and ff_hot, against 1.571 V at tt before) and the quiescent current (192.5 against 191.8 uA) did not get worse.
+
+Two other enables were judged on the first-cut waveforms. HIGH alone at code 0 would catch the surge, but at ff_hot HIGH is asserted throughout the 0.5 and 5 mA loads at code 0, so the pull-down would run there as a shunt of about 0.6 mA. HIGH at code 0 during reset gave 1.447 V at tt with a 0.3 mA sink (deck cut at 4 us), but at ss_cold VOUT is already at 1.450 V when reset is released at 3.0 us, so the bound would hang on the system's reset timing.
+
+The overshoot needs VG to recover faster after the start-up surge, which lies in the amplifier and the replica servo.
+
+## Code still moving after a load change
+
+The `code_still` row takes the span of the segment code over the last 2 us of each load in the function bench. `signoff sim` of that bench gives a span of 2 at tt and 5 mA, 2 at ss_cold and 0.5 mA, and 1 at ff_hot at 5 and 10 mA, and 0 in the other windows (schematic). The waveforms below come from the runs alone of the start-up table, which move the code in the same windows except ff_hot at 5 mA and settle at other codes at ss_cold (7 and 12 against 8 and 14):
+
+| Corner | Load | Code | What the waveforms show |
+|---|---|---|---|
+| tt | 0.5 mA | 0 and 1 | hunts until 4.54 us, 1 us after the load ramp, then holds at 0 |
+| tt | 5 mA | 0 and 1 | toggles every 230 ns for the whole load |
+| ss_cold | 0.5 mA | 0 to 2 | cycles 0, 1, 2, 1, 0 every 290 ns for the whole load |
+| ff_hot | 10 mA | 1 and 2 | toggles every 210 ns for the whole load |
+| ff_hot | 0.5 and 5 mA | 0 | still, with HIGH asserted throughout |
+
+The moves share one cause: after a code step the analog loop does not bring VOUT back inside the window before the shifter may move again.
+
+- At tt and 5 mA, code 0 leaves M0 at its ceiling (CEIL asserted), VOUT falls below VLO and a segment is added. VOUT then peaks at 1.43 to 1.44 V and is still above VHI when the 16-cycle hold-off ends, about 170 ns later, so the window removes the segment. VG moves only 0.05 V in that time.
+- At ss_cold and 0.5 mA, each removal (HIGH with FLOOR) leaves VG at 0.84 V with M0 short of the load. VG falls at 0.85 V/us, and VOUT falls from 1.41 to 1.31 V in 170 ns. LOW then adds a segment, is still asserted four cycles later and adds a second, and HIGH with FLOOR removes both.
+- At ff_hot the analog point sits above the window at every load (the `window_flags_settled` miss). At 10 mA code 1 leaves M0 at its ceiling and LOW adds, while at code 2 VOUT stays above VHI (1.374 V at its lowest) until the window removes the segment 170 ns later.
+
+A fix lies in the amplifier's slew and DC gain or in the shifter's hold-off, and neither was changed here. A longer hold-off alone is unlikely to help at ff_hot, where the frozen-code window bench already finds the settled point above the window.
 
 ## PSR at 1 MHz, first attempt
 
