@@ -73,7 +73,7 @@ These figures are schematic, from the function deck run alone in ngspice on thes
 We tried a pull-down on VOUT, sinking 0.48 to 0.59 mA through about 2.3 kOhm of res_high_po while HIGH and FLOOR were both asserted at code 0, and took it out again. It removed the slow climb, but it could not start before FLOOR, and it broke a met row. The figures are schematic, from `signoff sim` of each bench with the pull-down in place:
 
 - The power-up peak fell to 1.545 V at tt, 1.466 V at ss_cold and 1.551 V at ff_hot, still above 1.45 V. FLOOR is the only flag that tells M0's current from a load's, and M0 really is above its floor while VOUT overshoots.
-- In the 500 pF light step at ff_hot (`regulation`) the peak rose from 1.435 to 1.462 V. Right after the window removes the first segment, M0 sits at its floor and HIGH is still asserted, so the pull-down added its current to the 1 mA load for 20 to 30 ns. VOUT dipped to 1.292 V instead of 1.306 V, and the segment added next overshot further (a 3 us cut of the same deck, run alone with its waveforms).
+- In the 500 pF light step at ff_hot (`regulation`) the peak rose from 1.435 to 1.462 V. Right after the window removed the first segment, M0 sat at its floor and HIGH was still asserted, so the pull-down added its current to the 1 mA load for 20 to 30 ns. VOUT dipped to 1.292 V instead of 1.306 V, and the segment added next overshot further (a 3 us cut of the same deck, run alone with its waveforms).
 - The 50 pF light step (1.562, 1.439 and 1.712 V at tt, ss_cold and ff_hot, against 1.571 V at tt before) and the quiescent current (192.5 against 191.8 uA) did not get worse.
 
 Two other enables were judged on the first-cut waveforms. HIGH alone at code 0 would catch the surge, but at ff_hot HIGH is asserted throughout the 0.5 and 5 mA loads at code 0, so the pull-down would run there as a shunt of about 0.6 mA. HIGH at code 0 during reset gave 1.447 V at tt with a 0.3 mA sink (deck cut at 4 us), but at ss_cold VOUT is already at 1.450 V when reset is released at 3.0 us, so the bound would hang on the system's reset timing.
@@ -82,7 +82,7 @@ The overshoot needs VG to recover faster after the start-up surge, which lies in
 
 ## Code still moving after a load change
 
-The `code_still` row takes the span of the segment code over the last 2 us of each load in the function bench. `signoff sim` of that bench gives a span of 2 at tt and 5 mA, 2 at ss_cold and 0.5 mA, and 1 at ff_hot at 5 and 10 mA, and 0 in the other windows (schematic). The waveforms below come from the runs alone of the start-up table, which move the code in the same windows except ff_hot at 5 mA and settle at other codes at ss_cold (7 and 12 against 8 and 14):
+The `code_still` row takes the span of the segment code over the last 2 us of each load in the function bench. `signoff sim` of that bench gives a span of 2 at tt and 5 mA, 2 at ss_cold and 0.5 mA, and 1 at ff_hot at 5 and 10 mA, and 0 in the other windows (schematic). The waveforms below come from the runs alone of the start-up table. Those move the code in the same windows except at tt 0.5 mA (span 1, where `signoff sim` gives 0) and ff_hot 5 mA (span 0), span only 1 at tt 5 mA, and settle at other codes at ss_cold (7 and 12 against 8 and 14):
 
 | Corner | Load | Code | What the waveforms show |
 |---|---|---|---|
