@@ -75,6 +75,8 @@ The figures below are schematic unless marked extracted, from `signoff sim signo
 | Same over 10 mismatch samples (project row) | 0 | 80 | `window_margin`, tt 10 mA | missed (7 of 30 sample runs) |
 | Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.435 V | `regulation`, ff_hot | met |
 | Same at 50 pF (project row) | at most 1.45 V | 1.712 V | `light_step`, ff_hot | missed (met at ss_cold, 1.439 V) |
+| Maximum VOUT from power-up until the first load has settled (project row) | at most 1.45 V | 1.466 to 1.747 V | `function`, ff_hot | missed |
+| Segment code span over the last 2 us of each settled load (project row) | 0 | 0 to 2 | `function`, tt 5 mA and ss_cold 0.5 mA | missed |
 | Ceiling less one segment less the floor flag (project row) | at least 0 mA | 1.66 to 2.04 mA | `remove_budget`, ss_cold | met |
 | Phase margin on the extracted core, 50 pF and 2 nF, 0.5 and 10 mA | at least 45 deg | 46.2 deg (extracted) | `loop_gain` in `signoff/lynx_core.toml`, ss_cold 50 pF 0.5 mA | met |
 | PSR at 1 MHz, code frozen, on the extracted core | at most -25 dB | -19.1 to -1.2 dB (extracted) | `psr_frozen` in `signoff/lynx_core.toml`, tt 10 mA | missed |
