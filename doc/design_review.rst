@@ -254,5 +254,7 @@ with its figure.
        plot scripts borrowed the ngspice runner from the trim program.
      - house
      - The output file is gone and ignored, tests take the kit from ``$PDK_ROOT``, and
-       ``scripts/ngspice_run.py`` holds the runner and the kit lookup.
+       ``scripts/ngspice_run.py`` holds the runner and the kit lookup. ``lynx_core`` holds
+       exactly the drawn core, with the amplifier inside and the bias and divider in
+       ``lynx_rail``.
      - ``tests/test_ngspice_run.py`` (pytest)
