@@ -156,7 +156,7 @@ The next attempt needs a VFB-only loop that is stable on its own at 500 pF and l
 
 ## Third attempt at the replica loop in transients
 
-The third attempt kept the second revision's leaves and changed one thing at a time against its two transient failures. Every figure is schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C -j 1` on that netlist set (kept on the local branch core-rev3), with the waveforms read from the same decks rerun in ngspice with more vectors saved.
+The third attempt kept the second revision's leaves and changed one thing at a time against its two transient failures. Every figure is schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C -j 1` on that netlist set, which is not in circuits/, with the waveforms read from the same decks rerun in ngspice with more vectors saved.
 
 - MOVED for 3 cycles instead of 16 (`make shifter MOVED_CYCLES=3`), so the loop runs on the VFB pair alone for 30 ns after a move. The margin with MOVED low was unchanged (47.7 degrees worst at ff_hot, `loop_gain`). `regulation` at ff_hot gave 1.294 V at 5 mA (1.216 V with 16 cycles) and a light-step peak of 1.537 V, and `load_step` fell to 0.605 V. The waveforms show the cause, and it is not MOVED: VINT sits at 1.87 V while VOUT is at 1.35 V after every load change, because the nanoamp integrator moves the sink's gate by about 75 uV/us. The replica path is then saturated and the code cycles between 4 and 6 with VOUT swinging from 0.7 to 1.8 V.
 - The servo tail back at 2 uA (0.1 V/us at the sink's gate) and the high-pass corner at 1 MHz, so that the ramp's offset stays near 16 mV. VINT now follows the load within a few microseconds, but `regulation` at ff_hot gave 1.216 V at 5 mA and `load_step` 0.443 V. The code cycles between 4 and 5. After D5 joins, VOUT rises 0.25 V in 0.15 us while VG moves 0.05 V, so M0 cannot give up a full segment (about 2 mA at ff_hot) before the window takes the segment out again. `psr` at tt gave -15.5 dB frozen at 10 mA and -13.5 dB at 0.5 mA (code 1), and -25.2 dB with the loop running at 0.5 mA.
