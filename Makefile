@@ -53,7 +53,7 @@ $(LAYOUT_DIR)/lynx_core.gds: layout/lynx_core.tcl $(CORE_SOURCES)
 
 $(LAYOUT_DIR)/lynx_core.spice: layout/lvs_reference.py $(CORE_SOURCES)
 	@mkdir -p $(@D)
-	python3 layout/lvs_reference.py --generic $@
+	python3 layout/lvs_reference.py $@
 
 # SHIFTER
 shifter: $(SHIFTER_LIB)
