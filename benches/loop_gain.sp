@@ -50,6 +50,9 @@ cload vout 0 {cload}
 
 .control
 set num_threads=1
+* Only what the figures need is kept, and each code's plots are dropped once read: on
+* the extracted core the full vectors of every code ran ngspice out of memory.
+save v(vdd) v(vout) v(vint) v(vg) v(vg_amp) v(ceil) v(floor) i(vinj)
 op
 let supply = v(vdd)
 set supply_level = "$&supply"
@@ -95,6 +98,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       echo "code $code has no gain crossover"
     end
   end
+  destroy all
 end
 if $in_range = 0
   echo "no code keeps M0 inside its range at this load"

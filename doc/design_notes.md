@@ -114,6 +114,7 @@ The remove budget bench sweeps the load at a frozen code. The CEIL flag trips at
 - The quiescent row names no load, so `{iload}` was undefined there and the deck failed to parse. The deck now applies the row's 0.5 mA itself.
 - The trim runner passed a relative deck path to ngspice while running it in another folder, so a relative `--workdir` failed. Deck paths are now absolute, with a test for that case.
 - The regulation bench's pattern for `.param vdd` took the header's last newline with it; a test caught it and the pattern now stops at the end of the line.
+- On the extracted core the loop-gain deck kept every node's vectors for every in-range code and reached 3.3 GB at ss_cold, 50 pF, 10 mA, where the kernel killed ngspice while the regulator's sign-off ran beside it. The deck now saves only the vectors that its figures use and drops each code's plots once read; the extracted margin there is unchanged (87.4 degrees, `signoff sim signoff/lynx_core.toml loop_gain --corner ss_cold`).
 
 ## Second core revision, set aside
 
