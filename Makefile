@@ -9,9 +9,9 @@ SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
 SHIFTER_PARAMETERS := HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE) MOVED_CYCLES=$(MOVED_CYCLES)
 
-.PHONY: all shifter divider layout test function signoff trim-part crossings clean FORCE
+.PHONY: all shifter divider layout extract test function signoff trim-part crossings clean FORCE
 
-all: shifter divider layout
+all: shifter divider layout extract
 
 # MAIN JOB
 # the whole regulator from power-up through its loads, at the typical corner
@@ -54,6 +54,19 @@ $(LAYOUT_DIR)/lynx_core.gds: layout/lynx_core.tcl $(CORE_SOURCES)
 $(LAYOUT_DIR)/lynx_core.spice: layout/lvs_reference.py $(CORE_SOURCES)
 	@mkdir -p $(@D)
 	python3 layout/lvs_reference.py $@
+
+# EXTRACTION
+# Magic's netlist of the drawn core, as the sign-off extracts it, with its parallel
+# fingers merged so that the whole-circuit transients evaluate each group once.
+EXTRACT_DIR := $(BUILD)/extracted
+
+extract: $(EXTRACT_DIR)/lynx_core_merged.spice
+
+$(EXTRACT_DIR)/lynx_core.spice: $(LAYOUT_DIR)/lynx_core.gds $(LAYOUT_DIR)/lynx_core.spice signoff/lynx_core.toml
+	signoff extract signoff/lynx_core.toml lynx_core -D extracted= --out $(EXTRACT_DIR)/log
+
+$(EXTRACT_DIR)/lynx_core_merged.spice: $(EXTRACT_DIR)/lynx_core.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
 
 # SHIFTER
 shifter: $(SHIFTER_LIB)

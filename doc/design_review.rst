@@ -127,8 +127,8 @@ alone. S4 was covered later by the frozen-code PSR at every in-range code, and t
        and VOUT collapses before the ceiling is passed by much.
      - breaks the load-step row in a sequence the bench did not run
      - LOW together with CEIL overrides the hold-off in the shifter.
-     - shifter co-simulation test (pytest); the whole-circuit case is listed in
-       ``signoff/pending``
+     - shifter co-simulation test (pytest); project row ``load_return_vout_min``
+       (``load_step`` at every corner, C3)
    * - S4
      - Several codes are stable at one load, and the PSR bench measures only the one
        that the loop settles at, where the gain may be highest.
@@ -247,8 +247,11 @@ with its figure.
    * - C3
      - The whole-circuit load step right after a release (S3) is not run.
      - breaks the load-step row in a sequence the bench did not run
-     - A load-return case at every corner.
-     - not built, listed in ``signoff/pending``
+     - A load-return case at every corner. After the 0.5 to 10 mA step the load is
+       released to 0.5 mA, and it returns to 10 mA with a 1 us edge from the moment the
+       release takes the code to 0, while that removal's hold-off still runs.
+     - project row ``load_return_vout_min`` (``load_step``), missed and listed in
+       ``signoff/pending``
    * - C4
      - Simulator output was committed, tests named the kit's path, and the regulation and
        plot scripts borrowed the ngspice runner from the trim program.

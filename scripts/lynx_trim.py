@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngspice_run import NgspiceError, kit_library, run_ngspice  # noqa: E402
+from ngspice_run import NgspiceError, circuits_to_include, kit_library, run_ngspice  # noqa: E402
 
 # TRIM RULE CONSTANTS
 TARGET_VOUT = 1.35
@@ -104,7 +104,7 @@ def tester_measure(template, workdir, cwd):
 
 def dc_deck(header, netlist, circuit, fragment, code):
     lines = ["* Lynx-rail frozen-code trim bench", f".include {header}", f".include {netlist}"]
-    if circuit:
+    if circuit and circuits_to_include(Path(netlist).read_text(), [circuit]):
         lines.append(f".include {circuit}")
     lines += [fill_code(fragment, code), "", ".control", "set num_threads=1", "op",
               f"print {DC_MEASUREMENT}", ".endc", ".end", ""]

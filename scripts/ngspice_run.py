@@ -30,6 +30,25 @@ def kit_library():
     return Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT)) / KIT_LIBRARY
 
 
+# NETLISTS
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.group(1).lower() for match in SUBCKT.finditer(text)}
+
+
+def circuits_to_include(netlist_text, paths):
+    """The circuit files that define something the sign-off netlist does not.
+
+    A drawn cell comes as its extraction in the sign-off netlist, and including its
+    schematic after it would define the same subcircuit twice.
+    """
+    defined = subcircuits(netlist_text)
+    return [path for path in paths if not subcircuits(Path(path).read_text()) <= defined]
+
+
 # MEASUREMENT PARSING
 def parse_measurement(text, name):
     """Value of one measurement from ngspice output, as `name = value` with optional trailer.

@@ -25,7 +25,6 @@ SPICE_VALUE = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*", re.IGNORECA
 FROZEN_PREFIX = "frozen code"
 FROZEN_MEASURED = re.compile(r"frozen code (\d+) 1mhz_db (\S+) 10mhz_db (\S+)")
 FROZEN_SKIPPED = re.compile(r"frozen code (\d+) out of range(?: .*)?")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class PsrError(Exception):
@@ -61,11 +60,10 @@ def fill(template, values):
 def missing_cells(netlist_text, cells=FROZEN_CELLS):
     """Netlists of the cells that the sign-off netlist does not define.
 
-    Under the regulator's configuration the netlist holds the leaf cells, so the core's
-    own file is added; under the drawn core's it holds the extracted core alone, so the
-    bias and the divider, which are not drawn, come from their schematics.
+    Under the drawn core's configuration the netlist holds the extracted core alone, so
+    the bias and the divider, which are not drawn, come from their schematics.
     """
-    defined = {match.group(1).lower() for match in SUBCKT.finditer(netlist_text)}
+    defined = ngspice_run.subcircuits(netlist_text)
     return [ROOT / "circuits" / f"{cell}.spice" for cell in cells if cell not in defined]
 
 
@@ -207,7 +205,8 @@ def main(argv=None):
 
     # LOOP RUNNING, TRANSIENT
     body = fill(LOOP_TEMPLATE.read_text(), {**load, "root": ROOT})
-    text = deck("* Lynx-rail supply rejection with the loop running", [header, netlist, CORE, RAIL], body)
+    circuits = ngspice_run.circuits_to_include(Path(netlist).read_text(), [CORE, RAIL])
+    text = deck("* Lynx-rail supply rejection with the loop running", [header, netlist, *circuits], body)
     stdout = simulate(text, workdir / "psr_loop.cir", "the loop-running rejection")
     for line in loop_report(stdout):
         print(line)

@@ -160,3 +160,19 @@ def test_fatal_marker_in_a_clean_exit_fails(tmp_path):
     with pytest.raises(NgspiceError, match=r"ngspice reported 'simulation interrupted' on .*marker.cir, "
                                            r"so v\(a\) is not trusted"):
         ngspice_run.run_ngspice(deck, tmp_path / "marker.cir", "v(a)")
+
+
+def test_extracted_cell_keeps_its_schematic_out(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt lynx_core VDD VSS\nxpower VDD VSS power_stage\n.ends\n")
+    rail = tmp_path / "rail.spice"
+    rail.write_text(".subckt lynx_rail VDD VSS\n.ends\n")
+    netlist = "* extracted\n.SUBCKT lynx_core VDD VSS\n.ends lynx_core\n"
+    assert ngspice_run.circuits_to_include(netlist, [core, rail]) == [rail]
+
+
+def test_leaf_netlist_takes_every_circuit(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt lynx_core VDD VSS\n.ends\n")
+    netlist = ".subckt power_stage VDD VSS\n.ends\n"
+    assert ngspice_run.circuits_to_include(netlist, [core]) == [core]

@@ -29,9 +29,12 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | PSR at 1 MHz, code frozen | 0.5 mA, worst in-range code, drawn core | -19.1 | -18.4 | -16.5 | dB | extracted, `psr_frozen` |
 | PSR at 1 MHz, code frozen | 10 mA, worst in-range code, drawn core | -6.9 | -1.2 | -1.2 | dB | extracted, `psr_frozen` |
 | Enhancer phase margin | every in-range code, drawn core | 46.2 | 46.7 | | deg | extracted, `loop_gain` |
+| Minimum output, load step | 0.5 to 10 mA in 1 us, 500 pF | 1.300 | 1.014 | 1.014 | V | schematic, `load_step` |
+| Minimum output, load returning | 10 mA again in 1 us, right after a 100 ns release to 0.5 mA | 1.208 | 1.190 | 1.162 | V | schematic, `load_step` |
+| Peak output after that release | | 1.604 | 1.740 | 1.740 | V | schematic, `load_step` |
 | Bias start-up | from all-zero | | 0.06 | 0.23 | us | schematic, `bias_startup` |
 
-The PSR rows of the specification (-25 dB at 1 MHz) and the load-step row (at least 1.25 V) are not met by this cut.
+The PSR rows of the specification (-25 dB at 1 MHz) and the load-step row (at least 1.25 V) are not met by this cut, and neither is the load return (also held to 1.25 V). No row bounds the peak after a fast release.
 
 ## Area
 

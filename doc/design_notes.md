@@ -100,6 +100,22 @@ The moves share one cause: after a code step the analog loop does not bring VOUT
 
 A fix lies in the amplifier's slew and DC gain or in the shifter's hold-off, and neither was changed here. A longer hold-off alone is unlikely to help at ff_hot, where the frozen-code window bench already finds the settled point above the window.
 
+## Load returning after a release
+
+The `load_step` bench goes on after its 2 us record. The load is released from 10 to 0.5 mA in 100 ns, and it returns to 10 mA with a 1 us edge from the first moment after the release that the code stands at 0, which is the last removal a release can make. `signoff sim signoff/lynx_rail.toml load_step --corner C` gives (schematic):
+
+| Corner | Return after the last removal | Minimum VOUT during the return | Peak VOUT after the release |
+|---|---|---|---|
+| tt | 0.7 ns | 1.190 V | 1.740 V |
+| ss_cold | 0.7 ns | 1.162 V | 1.604 V |
+| ff_hot | 20 ns | 1.208 V | 1.673 V |
+
+At ff_hot the code reached 0 before the load had finished falling, so the return starts at the end of the release, 20 ns after that removal. The `load_return_vout_min` row (1.25 V) is missed at every corner. On the extracted core (below, "Whole circuit on the extracted core") the same bench gives 1.142, 1.165 and 1.186 V.
+
+The waveforms at tt on the extracted core, from the same deck rerun in ngspice with VG, VINT, the flags and the code saved, show the sequence. The release leaves VOUT at 1.71 V when the code reaches 0, so LOW is asserted only 200 ns later, after the 160 ns hold-off has ended, and the first adds are not held back. Each add then lifts VINT, and through the amplifier's high-pass input VG rises to 1.27 V with M0 at its floor (the same mechanism as in "Replica step on a code change"). VOUT overshoots, HIGH with FLOOR removes a segment while the load is still rising, and the hold-off after that removal holds back the next add for 170 ns. CEIL is never asserted, so the LOW with CEIL override cannot act, and VOUT reaches its minimum just before that add. The fix lies with the replica's step on VG, as for `load_step_vout_min`.
+
+The fast release also lifts VOUT to 1.60 to 1.74 V, because the window removes one segment every four cycles (the stride) while the load falls by 9.5 mA in 100 ns, and at tt the code takes 240 ns to walk from 7 to 0. No row bounds this peak, and the bench prints it as `release_vout_max`.
+
 ## PSR at 1 MHz, first attempt
 
 The first cut misses the PSR rows by a wide margin at 10 mA: -7.0 dB at tt and -1.9 dB at ss_cold frozen, against -25 dB. At 0.5 mA it reaches -18.6 dB at tt. Two choices made for the transient behaviour cost PSR. The high-pass corner on the replica input moved up from 0.3 MHz, and between the two full runs (corner at 1 MHz, then at 2 MHz with the ceiling cascodes widened) the 0.5 mA figure at tt went from -22.7 to -18.6 dB. The amplifier is a single-pole stage whose unity gain is set by the worst phase margin (50.7 degrees at ss_cold, 50 pF, 0.5 mA), so by analysis, not yet measured, the loop gain at 1 MHz at 10 mA with M0 near its floor is far short of what the rows need. The next attempt shapes the amplifier with a pole-zero pair between 1 and 5 MHz, as the plan foresaw, and measures PSR at the lowest and highest in-range codes.
@@ -226,7 +242,26 @@ Widening the supply tracks from 6 to 8 um and the trunks from 12 to 16 um, for t
 
 ### Whole circuit on the extracted core
 
-signoff/lynx_rail.toml still simulates the core's schematic. As a trial, a copy of it listed lynx_core as a library cell with the layout key in place of its four leaves, which the configuration accepts. `signoff sim CONFIG load_step --corner tt` then ran on the extracted core in 720 s of CPU, against 148 s on the schematic, and the minimum VOUT fell from 1.014 to 0.885 V (the row asks for 1.25 V and is missed on both). The extracted core has one device for each finger and about 4,000 capacitors, which accounts for the time. The configuration keeps the schematic until the whole-circuit transients fit their time.
+A first trial listed lynx_core as a cell of a copy of signoff/lynx_rail.toml with its layout key, so that the sign-off's own extraction stood in for the schematic. `signoff sim CONFIG load_step --corner tt` then took 799 s of CPU against 199 s on the schematic in the same sitting, and the minimum VOUT fell from 1.014 to 0.885 V. Magic writes every finger as its own transistor, so the extracted core held 1616 transistors and 4012 capacitors where the schematic has about 200 instances with nf.
+
+`make extract` now takes the sign-off's extraction (`signoff extract`) and merges each set of fingers that share their four nets, model, w and l into one instance with m (`scripts/merge_fingers.py`). The kit's models are linear in the junction areas and perimeters, so the merged instance takes their mean, and mult, which only the kit's mismatch term reads, carries the group's size. signoff/lynx_core.toml names the merged netlist as the core's extraction, and the sign-off checks that it matches the schematic and holds Magic's capacitance (15.05 pF of wiring, all of it). On the same run of `load_step` at tt:
+
+| Core netlist | Transistors | CPU | Minimum VOUT |
+|---|---|---|---|
+| schematic with cw_ estimates | about 200 | 199 s | 1.0138 V |
+| Magic's extraction | 1616 | 799 s | 0.88515 V |
+| fingers merged with m, areas kept apart | 323 | 337 s | 0.88515 V |
+| fingers merged with m, mean areas | 216 | 222 s | 0.88515 V |
+
+The three extracted netlists agree within 3 uV, so the merge costs nothing in accuracy, and it brings the extracted core within about 10 % of the schematic's time. The drawn core's own sign-off fell from about 25 to 6 CPU minutes, with its figures unchanged (46.2 degrees at ss_cold, 50 pF, 0.5 mA, and -1.234 dB frozen at tt, 10 mA).
+
+With the merged core listed in a copy of signoff/lynx_rail.toml, every bench ran at tt (`signoff sim CONFIG BENCH --corner tt`). Most figures moved little: trim, replica offset, window flags, remove budget (1.740 mA) and quiescent current (191.9 uA) were as on the schematic. Three did not:
+
+- `load_step` fell from 1.014 to 0.885 V, and the load return gave 1.142 V.
+- In `psr` at 10 mA the code moved during the loop-running window, so no loop figure came out.
+- In `regulation` the 500 pF light step reached 1.561 V against 1.421 V on the schematic, which breaks the met `light_step_vout_max` row.
+
+We reran the light step's first 3 us in ngspice with the extracted capacitors removed group by group (peaks 1.532 V with all of them and 1.408 V with none, against 1.423 V for the schematic in the same setting). Removing the wiring on VINT, VG, VOUT, the amplifier's inner nodes, the segment drivers, the D lines or the replica's nodes each changed the peak by under 13 mV. Removing the 129 capacitors on the floor flag's path (SF, FLOOR and the copy's source KT, 65, 100 and 15 fF) brought it to 1.464 V. SF is a current-mode node that moves by about 1 uA near the trip, so the wiring slows the FLOOR flag by tens of nanoseconds, and the removal that HIGH with FLOOR makes comes later. Even with that path free the peak stays above the bound, and the rest is spread over many nets. The regulator's configuration therefore keeps the core's schematic, and the layout_rail item stays open until the light step holds on the drawn core.
 
 ### Planted layout fault
 
