@@ -193,9 +193,13 @@ with its figure.
      - VINT less VOUT reaches -34 mV at 10 mA and about -60 mV at 5 mA at ff_hot, where no
        row looked.
      - PSR residual grows
-     - A two-sided servo that reaches the sink with headroom.
+     - A two-sided servo that reaches the sink with headroom. One with a fixed PMOS
+       source and an integrator on the sink met both offset rows, but with VINT at VOUT
+       the margin over mismatch samples fell to 44.5 degrees and the 500 pF light step at
+       ff_hot rose to 1.463 V, so it was set aside (design notes).
      - project rows ``replica_offset_settled`` at 0.5, 5 and 10 mA at every corner and
-       ``replica_offset_settled_mismatch`` over 10 samples (``replica_dc``)
+       ``replica_offset_settled_mismatch`` over 10 samples (``replica_dc``), missed and
+       listed in ``signoff/pending``
    * - V1
      - Within one module count the replica gain moves 2 to 5 times with M0's place, and
        the margin must hold at the highest and lowest in-range code of each count.

@@ -8,7 +8,7 @@ The ceiling clamp engaged with M0 at 1.8 mA instead of 4 mA, and the loop gain a
 
 ## VINT servo could not reach VOUT
 
-With 10 um of sink, VINT stayed at 1.47 V against 1.34 V at VOUT with the integrator at its top rail. The sink now has 60 um at l = 1 um, and the integrator's lowest output, near 0.35 V, turns it off. An earlier version of this note described a diode-connected NMOS under the sink. The netlist never had one.
+With 10 um of sink, VINT stayed at 1.47 V against 1.34 V at VOUT with the integrator at its top rail. The servo now drives a 60 um sink at l = 1 um straight from the integrator's output, with no device under it, and the integrator's lowest output, near 0.35 V, turns it off. That servo can only pull VINT down. At code 0 the sink is off, with its gate at 0.39 V (tt, 0.5 mA), and VINT sits 187 to 259 mV below VOUT. At ff_hot and 10 mA the five-transistor integrator needs 32 mV at its input to hold the sink's gate at 0.77 V. These figures are schematic, from `replica_dc` and from the same decks rerun in ngspice with the servo's nodes printed. A two-sided servo was built and set aside (below, "Two-sided VINT servo").
 
 ## Kit multipliers
 
@@ -180,6 +180,82 @@ The third attempt kept the second revision's leaves and changed one thing at a t
 - The gain stage on VG at four times its current (10 uA base, 7.5 uA for each module) to let VG follow a segment. The crossover moved from about 8 MHz to 25 to 50 MHz and the margin at ff_hot fell to -4.4 degrees at 50 pF and 0.5 mA (`loop_gain`), with `load_step` at 0.722 V.
 
 The attempt is set aside. Its measurements place the limit in the amplifier's output stage: VG must slew several volts per microsecond in both directions while the small-signal gain of the stage stays where the lead-lag was tuned, which needs a class-AB stage on VG and its own compensation. With three recorded attempts the PSR rows stay open. The best worst-case frozen figure measured is the second revision's -14.5 dB (ss_cold, 0.5 mA, code 1 or 2), with -17.2 dB at 10 mA (tt), against the first cut's -1.9 dB that the netlists in circuits/ still give.
+
+## Two-sided VINT servo
+
+This revision of the servo sources as well as sinks. A PMOS source (xsrc) always feeds VINT from VDD, and an integrator drives an NMOS sink (xsink) that takes away whatever the source, M4 and the slices give beyond VOUT/Rint. The integrator is a three-mirror OTA with a standard NMOS input pair and 40 pF on its output SG. It can pull SG to within 0.07 V of either rail, so the sink turns off with the pair balanced, and its 2 uA tail slews SG at 0.05 V/us. This netlist breaks two rows that the first cut meets, so it is set aside and circuits/ keeps the first cut's one-sided servo (see the last part of this entry).
+
+### Budget from an ideal servo
+
+We first replaced the servo in a scratch netlist by an ideal integrator and transconductor that hold VINT at VOUT, and read the current it delivers at every in-range frozen code. The figures are schematic, from the `replica_dc` decks that `signoff sim signoff/lynx_rail.toml replica_dc --corner C` leaves, rerun in ngspice with the scratch netlist. A positive current flows into VINT.
+
+| Corner | 0.5 mA | 5 mA | 10 mA |
+|---|---|---|---|
+| tt | +14.5 uA (code 0) | -165.5 to -165.8 uA (codes 1 to 4) | -365.5 to -365.7 uA (codes 5 to 8) |
+| ss_cold | +11.2 uA (code 0) | -163.3 to -165.7 uA (codes 3 to 8) | -357.2 to -359.7 uA (codes 9 to 16) |
+| ff_hot | +19.0 uA (code 0) | -163.0 to -163.8 uA (codes 1 and 2) | -365.0 to -366.9 uA (codes 2 to 4) |
+
+Only code 0 needs a source. The sink must reach about 0.37 mA, the replica's share of the load less VOUT/Rint.
+
+The same decks, with a finite integrator in the scratch servo and an AC source on VDD, set how fast the servo may be. The table gives the frozen PSR at 1 MHz, 0.5 mA, code 0, against the servo's transadmittance at 1 MHz (its current over VOUT less VINT):
+
+| Corner | DC only | 2.6 uS | 7.7 uS | 25.6 uS (1/Rint) |
+|---|---|---|---|---|
+| tt | -18.61 dB | -18.40 dB | -17.96 dB | -16.06 dB |
+| ss_cold | -19.67 dB | -19.47 dB | -19.03 dB | -17.00 dB |
+| ff_hot | -16.84 dB | -16.66 dB | -16.26 dB | -14.74 dB |
+
+At 5 and 10 mA the slices' triode copies load VINT, and the servo's speed moved the figure by less than 0.1 dB. The servo's loop must therefore cross near 100 kHz or below at code 0, where it costs about 0.2 dB. Note that the DC-only ideal servo gives about the first cut's figures, so holding VINT at VOUT buys no rejection at 0.5 mA by itself.
+
+### Sizing
+
+The figures below are schematic, from the same decks rerun with this netlist and the servo's nodes printed, unless a bench is named.
+
+- The source is a 1:2 copy of a 10 uA diode and gives 14.1 uA at ss_cold, 20.3 uA at tt and 29.7 uA at ff_hot, so the sink carries 2.9 to 10.7 uA at code 0 and 0.5 mA. An earlier 1:1.6 source left sample 2 of `replica_dc` with `--samples 10` 26 mV low, because its current came out at 15.0 uA and the sink was already off.
+- At ss_cold the source has 0.27 V across it and needs 0.13 V (operating point of the servo alone).
+- SG spans 0.57 V (ff_hot, 0.5 mA) to 0.98 V (ss_cold, 10 mA, 0.37 mA in the sink). The integrator reaches 0.03 to 0.07 V and VDD less 0.02 to 0.06 V, which leaves at least 0.5 V on each side at both supply corners.
+- An LVT input pair of 1.25 by 20 um gave a sigma of 3.5 mV of VINT less VOUT over the 10 samples of `replica_dc` at 5 mA. A standard pair of 2 by 8 um gives 2.1 mV, with the mirrors at 200 um2 (PMOS) and 80 um2 (NMOS).
+- The servo's loop, broken at the sink's gate, crosses at 37 kHz (ss_cold, 0.5 mA) to 213 kHz (ff_hot, 5 mA, code 1) with at least 75 degrees of margin. At code 0 and 0.5 mA it crosses at 37, 76 and 132 kHz at ss_cold, tt and ff_hot, so ff_hot is faster than the budget asks.
+- A 300 kOhm resistor in front of each input gate, tried to hide a larger pair from VINT, cost 1.7 degrees of enhancer margin at tt and was taken out.
+
+### Results
+
+Each figure is schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C --samples 0 -j 1`, with `--samples 10` for the mismatch rows and `--at iload=0.5m --at cload=500p` (or 10m) for `psr_frozen`. The first cut's figures come from the same commands on the first cut's netlist, or from the README's results table where the table says so.
+
+| Row | Corner | First cut | Two-sided servo |
+|---|---|---|---|
+| `replica_offset_settled` | tt | -216 mV | -0.59 to +0.95 mV |
+| | ss_cold | -187 mV | -0.51 to +1.05 mV |
+| | ff_hot | -259 mV | -0.83 to +0.82 mV |
+| `replica_offset_settled_mismatch` | tt | -249 mV (README) | -3.9 to +4.5 mV |
+| `replica_drop_match` | worst | -33.7 mV, ff_hot (README) | +1.05 mV, ss_cold |
+| `enhancer_phase_margin`, worst | tt | 51.3 deg | 45.9 deg |
+| | ss_cold | 50.7 deg (README) | 45.8 deg |
+| | ff_hot | | 47.0 deg |
+| `enhancer_phase_margin_mismatch` | tt | 50.6 deg (README) | 44.5 deg, missed |
+| Frozen PSR at 1 MHz, 0.5 mA | tt | -18.70 dB | -22.57 dB |
+| | ss_cold | -19.29 dB | -24.78 dB |
+| | ff_hot | -16.85 dB | -19.69 dB |
+| Frozen PSR at 1 MHz, 10 mA | tt | -1.91 dB | -1.98 dB |
+| | ss_cold | -1.94 dB | -1.97 dB |
+| | ff_hot | -8.20 dB | -8.60 dB |
+| `vout_mean` | tt, ss_cold, ff_hot | 1.340 to 1.377 V (README) | 1.342 to 1.358, 1.337 to 1.340, 1.349 to 1.377 V |
+| `light_step_vout_max` | tt, ss_cold | | 1.434 V, 1.430 V |
+| | ff_hot | 1.435 V (README) | 1.463 V, missed |
+| `load_step_vout_min` | tt, ss_cold, ff_hot | 1.014, 1.300, 1.071 V (README) | 1.055, 1.308, 1.107 V |
+| `quiescent_current` | tt | 191.8 uA (README) | 215.4 uA |
+
+The frozen PSR at 0.5 mA is 3 to 5 dB better than with the ideal servo. We take the gain to come from the source's output conductance, which carries supply ripple into VINT, but that is a guess until the ripple current is measured. It fits the trend with length (decks rerun at tt): a source at l = 1 um gave 1.7 dB more and cost 0.25 degrees of margin, and one at l = 4 um gave 0.6 dB less.
+
+### What breaks
+
+`enhancer_phase_margin_mismatch` misses at sample 2 (tt, 50 pF, 0.5 mA) with 44.5 degrees. Most of the loss comes with VINT at VOUT and not with this servo. The ideal servo of the budget, run on a scratch copy of the tree with `signoff sim signoff/lynx_rail.toml loop_gain --corner tt --samples 10 --at iload=0.5m --at cload=50p`, gives 46.7 degrees nominal and 45.5 degrees at sample 2 (schematic), against 51.3 and 50.6 degrees for the first cut, whose VINT sits 0.2 V low. This servo costs another 0.85 degrees. An ideal current in place of the source gave back 0.5 degrees of that, and a longer source gave nothing further. We have not found which part of the replica loop loses the 4.6 degrees when VINT rises to VOUT. Raising Rint by 40 % gave back only 0.8 degrees, so the lower impedance on VINT alone does not explain it. By analysis, not measured, the extracted core, at 46.2 degrees today, would fall below 45 degrees with any servo that holds VINT at VOUT. The amplifier needs that margin back before this servo can replace the first cut's.
+
+`light_step_vout_max` misses at ff_hot with 1.463 V against the first cut's 1.435 V. We reran the first 3.4 us of the `regulation` deck at ff_hot in ngspice on both netlists with VINT, VG, SG and the code saved. Both move the code from 0 to 1 and back twice in the same clock cycles, except that the second removal comes one cycle (10 ns) later here, and the segment's extra cycle makes the peak. At that second add VINT stood 0.2 V above VOUT, because the servo was still taking up the 20 uA that the load step had added to M4 0.3 us earlier. In the first cut VINT sat 0.01 V below VOUT at the same moment. With one 20 pF plate instead of two, or with the source at l = 1 um, the same rerun peaked at 1.465 and 1.464 V, so the servo's speed and its source do not set it. Why VINT's higher level delays the removal by a cycle is not yet measured.
+
+The servo's ramp at VINT misses its own aim at ff_hot. After the light step its integrator slews SG at 0.05 V/us, but once it settles linearly it moves VINT less VOUT at 0.14 to 0.23 V/us (line fits over 2.2 to 3.0 us of that rerun, the replica's own response included), which through the 80 ns high-pass time constant is 11 to 19 mV at VOUT against the 10 mV aim. The first cut moved it at 0.05 to 0.11 V/us there, 4 to 9 mV. The loop at code 0 crosses at 132 kHz at ff_hot. By analysis, a crossing near 60 kHz there, from a larger integrator capacitor or a smaller input gm, would meet the aim within the PSR budget. It was not tried.
+
+The drawn core's sign-off was not run on this netlist.
 
 ## Core layout
 
