@@ -98,7 +98,7 @@ The moves share one cause: after a code step the analog loop does not bring VOUT
 - At ss_cold and 0.5 mA, each removal (HIGH with FLOOR) leaves VG at 0.84 V with M0 short of the load. VG falls at 0.85 V/us, and VOUT falls from 1.41 to 1.31 V in 170 ns. LOW then adds a segment, is still asserted four cycles later and adds a second, and HIGH with FLOOR removes both.
 - At ff_hot the analog point sits above the window at every load (the `window_flags_settled` miss). At 10 mA code 1 leaves M0 at its ceiling and LOW adds, while at code 2 VOUT stays above VHI (1.374 V at its lowest) until the window removes the segment 170 ns later.
 
-A fix lies in the amplifier's slew and DC gain or in the shifter's hold-off. A reversal hold-off of 32 cycles (`make shifter HOLDOFF=32`, then `signoff sim signoff/lynx_rail.toml function --corner C` at tt and ss_cold) left the span at 2 at tt, 5 mA and at ss_cold, 0.5 mA, as with 16. Our guess, not yet read from the waveforms, is that those reversals come through the overrides (HIGH with FLOOR, LOW with CEIL) that the hold-off does not block. The hold-off stays at 16. A longer hold-off is also unlikely to help at ff_hot, where the frozen-code window bench already finds the settled point above the window.
+A fix lies in the amplifier's slew and DC gain or in the shifter's hold-off. A reversal hold-off of 32 cycles (`make shifter HOLDOFF=32`, then `signoff sim signoff/lynx_rail.toml function --corner C` at tt and ss_cold) left the span at 2 at tt, 5 mA and at ss_cold, 0.5 mA, as with 16. The tt run, rerun in ngspice to 11.5 us with the flags and the code saved, shows why at 5 mA: code 1 still leaves VOUT at 1.374 to 1.379 V, above VHI, when the 32 cycles end, so HIGH removes the segment, and 60 ns later M0 reaches its ceiling at code 0 and LOW with CEIL adds it back through the override. The code toggles every 330 to 390 ns instead of every 230 ns. The hold-off stays at 16. A longer hold-off is also unlikely to help at ff_hot, where the frozen-code window bench already finds the settled point above the window.
 
 ## Load returning after a release
 
