@@ -174,14 +174,18 @@ with its figure.
        with a fast corner after each move. Tried in the second revision (-17 to -20 dB at
        10 mA on its schematic) and in a third attempt that limit-cycled at ff_hot (design
        notes, "Third attempt at the replica loop in transients"), not in the netlists.
-       The rows stay open after three attempts; the next revision needs a class-AB stage
-       on VG.
+       The rows stay open after three attempts. A fourth, a cascoded amplifier with a
+       class-AB VFB tail, gave -6.2 dB at tt and -1.3 dB at ss_cold at 10 mA and broke the
+       500 pF light step, so it was set aside (design notes, "Class-AB amplifier, fourth
+       attempt").
      - ``psr`` and ``psr_frozen`` at every in-range frozen code (AC), ``loop_gain``
    * - W1
      - At ff_hot the analog point sits above the window, HIGH stays asserted and the code
        cycles.
      - breaks function_corners and the loop-running PSR
      - DC gain of 60 dB or more and offsets of 3 mV or less at VFB, window kept on VREF.
+       The fourth amplifier attempt reached 61.5 to 63.6 dB and 5.5 mV, cleared the flags
+       at every corner and was set aside for the 500 pF light step (design notes).
      - project rows ``window_flags_settled`` at every corner and
        ``window_flags_settled_mismatch`` over 10 samples at tt (``window_margin``)
    * - W2

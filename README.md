@@ -84,7 +84,7 @@ The figures below are schematic unless marked extracted, from `signoff sim signo
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
-Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. A second core revision that raised the frozen PSR at 10 mA to -17 to -20 dB was set aside because it limit-cycled at ff_hot, and a third attempt on it found the limit in the amplifier's output stage (design notes). `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result, failures too. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. A second core revision that raised the frozen PSR at 10 mA to -17 to -20 dB was set aside because it limit-cycled at ff_hot, and a third attempt on it found the limit in the amplifier's output stage. A fourth, a cascoded amplifier with a class-AB tail, met the load step at tt and cleared the window flags at ff_hot but broke the 500 pF light step, and a two-sided VINT servo met the replica-offset rows but took the margin over mismatch below 45 degrees; both were set aside (design notes). `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result, failures too. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
 
 ![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
 

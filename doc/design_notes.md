@@ -257,6 +257,94 @@ The servo's ramp at VINT misses its own aim at ff_hot. After the light step its 
 
 The drawn core's sign-off was not run on this netlist.
 
+## Class-AB amplifier, fourth attempt
+
+The fourth attempt keeps the first cut's amplifier shape and changes its output stage and its tail. The two NMOS pairs (VFB and VHP, each against VREF) still share LVT diode loads, and the two mirror paths still drive VG push-pull. The VINT high-pass, the VINT servo and every other block are the first cut's. It breaks a row that the first cut meets, so it is set aside and circuits/ keeps the first cut's amplifier. What is new:
+
+- Both mirror paths are cascoded, the NMOS one as a wide-swing mirror, which lifts the DC gain from VFB to VG from 26 to between 1,190 and 1,520 (61.5 to 63.6 dB).
+- The VFB pair's tail is adaptive. A quarter-scale copy of the output current is rectified on each side, and the excess is mirrored into the VFB tail. The copies' sinks are 1.3 and 1.8 times their sources, so neither rectifier conducts at rest at any corner (both nodes sit at 0.05 to 0.12 V) and the small-signal path is the plain mirror stage. With the VFB pair fully steered the boost adds 27 to 51 uA to a tail of 4 to 8 uA.
+- The VHP pair stays class A, so VINT moves VG with at most twice its tail (12 uA at tt).
+- The compensation is 6 pF instead of 5 pF.
+
+### Sizing from the need
+
+Before sizing transistors we replaced the amplifier in a scratch copy of the project by a behavioural transconductor: a current into VG of Imax tanh(gm v / Imax) from each input, a resistor that sets the DC gain, and the same compensation and high-pass parts. Every figure in this subsection is schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C -j 1` on that copy, with gm = 78 uS, the first cut's own value at tt.
+
+| VG drive | DC gain | `load_step` vout_min, tt |
+|---|---|---|
+| ±13 uA | 20 | 1.017 V |
+| ±13 uA | 1000 | 1.279 V |
+| ±60 uA | 1000 | 1.065 V |
+| ±60 uA from VFB, ±13 uA from VHP | 1000 | 1.280 V |
+| ±150 uA from VFB, ±13 uA from VHP | 1000 | 1.280 V |
+
+- The DC gain is what the 500 pF load step needs. At a gain of 20 the ideal stage repeats the first cut's miss (1.014 V), and at 1000 it meets the row.
+- A strong VHP drive breaks the step. In the ±60 uA run's waveforms (the deck rerun in ngspice with more vectors saved), the first slice lifts VINT by 0.30 V at 1.05 us, VG rises by 0.23 V in 100 ns until FLOOR is asserted, HIGH removes the segment at 1.15 us, and VOUT falls to 1.08 V while LOW waits out the 16-cycle hold-off. The VHP drive must stay near the first cut's ±16 uA.
+- More VFB current than the linear gm gives changed nothing in this step.
+- The 50 pF light step at ff_hot gave 1.725 V with the ideal stage at a gain of 1000, against 1.712 V for the first cut.
+- The phase margin at 50 pF and 0.5 mA was 61.3 degrees at tt and 60.7 at ss_cold, against 51.3 and 50.7 for the first cut (`loop_gain`). A gain of 20 instead of 1000 moved it by 0.6 degrees, and 0.1 pF more on VFB by 0.2 degrees. The first cut loses its 10 degrees in its own poles (9 degrees of excess phase in its gm at 7 MHz).
+
+We drew this budget from the runs: a DC gain of at least 60 dB, a gm into VG near the first cut's with no more excess phase, a VHP drive held near ±15 uA, and a VFB drive of at least 45 uA for large errors (5 V/us into VG, whose capacitance we estimate at about 9 pF from the compensation and the gates it drives).
+
+### The amplifier alone
+
+These figures come from ngspice decks of the amplifier with the bias block, outside the sign-off benches (schematic). The gm and the output currents are taken with VG held at 0.9 V (1.0 V for the first cut's currents), the gain from a DC sweep with VG free, and the offset from separate runs with mismatch on at tt.
+
+| Figure | tt | ss_cold | ff_hot | First cut, tt |
+|---|---|---|---|---|
+| gm, VFB to VG current | 96 uS | 72 uS | 125 uS | 79 uS |
+| Excess phase of gm at 7 MHz | 10.7 deg | 11.2 deg | 10.2 deg | 9.1 deg |
+| DC gain, VFB to VG | 1,387 (62.8 dB) | 1,192 (61.5 dB) | 1,523 (63.6 dB) | 26 (28.3 dB) |
+| Current into VG, VFB 200 mV above VREF | 57 uA | 47 uA | 52 uA | 12 uA |
+| Current out of VG, VFB 200 mV below VREF | 47 uA | 35 uA | 52 uA | 13 uA |
+| Offset at VFB, 1 sigma | 5.5 mV, 12 samples | | | 8.8 mV, 8 of 10 samples |
+
+Two of the first cut's ten samples lay outside the ±30 mV sweep, so its sigma is understated.
+
+### Regulator
+
+The figures below are schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C -j 1` on this netlist. The first cut's figures come from the same command on the first cut's netlists where a run is named, and otherwise from signoff/pending and the sections above.
+
+| Figure | Corner | First cut | Fourth attempt |
+|---|---|---|---|
+| Worst phase margin, every in-range code (`loop_gain`) | tt | 51.3 deg | 47.1 deg (50 pF, 2 mA) |
+| | ss_cold | 50.7 deg (50 pF, 0.5 mA run only) | 48.2 deg (50 pF, 0.5 mA) |
+| | ff_hot | 53.4 deg (50 pF, 0.5 mA run only) | 46.1 deg (50 pF, 2 mA) |
+| Frozen PSR at 1 MHz, worst in-range code, 10 mA | tt | -1.9 dB (code 8) | -6.2 dB (codes 5 to 7) |
+| | ss_cold | -1.9 dB (code 16) | -1.3 dB (code 16) |
+| | ff_hot | -8.2 dB | -9.0 dB |
+| Frozen PSR at 1 MHz, 0.5 mA (code 0) | tt | -18.7 dB | -20.4 dB |
+| | ss_cold | -19.3 dB | -19.8 dB |
+| | ff_hot | -16.8 dB | -19.5 dB |
+| Window cycles asserted (`window_margin`) | tt, ss_cold | 0 | 0 |
+| | ff_hot | 20 to 37 (pending list) | 0 |
+| Quiescent current (`quiescent`) | tt | 191.8 uA (pending list) | 196.5 uA |
+| Mean VOUT at 0.5, 5 and 10 mA (`regulation`) | tt | not rerun | 1.352 to 1.360 V |
+| | ss_cold | not rerun | 1.351 to 1.352 V |
+| | ff_hot | not rerun | 1.354 to 1.381 V |
+| 500 pF light-step peak (`regulation`) | tt | met, not rerun | 1.491 V |
+| | ss_cold | met, not rerun | 1.423 V |
+| | ff_hot | 1.435 V | 1.459 V |
+| `load_step` vout_min | tt | 1.014 V | 1.279 V |
+| | ss_cold | 1.300 V | 1.310 V |
+| | ff_hot | 1.071 V | 0.984 V |
+| `light_step` peak, 50 pF | tt | 1.571 V | 1.663 V |
+| | ss_cold | 1.439 V | 1.448 V |
+| | ff_hot | 1.712 V | 1.728 V |
+
+The frozen PSR comes from scripts/psr_bench.py with `--frozen-only`, run with each corner's sign-off header on both netlist sets, because the `psr_frozen` bench holds only a mismatch row. The first cut's margins at ss_cold and ff_hot come from runs at 50 pF and 0.5 mA alone. `function` was not run on this netlist.
+
+### What failed
+
+- The 500 pF light step misses at tt (1.491 V) and ff_hot (1.459 V), a row that the first cut meets. The revision is therefore set aside. The cause is not known yet. A run with the boost mirror at 2 um instead of 5 um gave 1.492 V at tt, so it is not the adaptive tail alone, and the waveforms of that run were not read.
+- The 50 pF light step still misses at tt and ff_hot. In the tt waveforms the step adds a segment, HIGH removes it 50 ns later, VOUT falls to 0.86 V, the boost pulls VG down by 0.3 V in 70 ns, and VOUT then overshoots to 1.66 V at code 0. The code cycles between 0 and 1 every 220 ns for the rest of the record. With the boost mirror at 2 um the peak was 1.574 V and with no boost 1.583 V, against 1.663 V here and 1.571 V for the first cut (`light_step` on copies of this netlist). At ff_hot the regulator cycles between codes 0 and 1 before the step (VOUT from 1.15 to 1.83 V), because the first segment (2.1 mA) lands in 50 pF, as the graded segments of the plan's revision foresaw.
+- The load step at ff_hot falls to 0.984 V. Its waveforms were not read.
+- The offset is 5.5 mV, not 3 mV. By analysis, not yet confirmed device by device, a mirror-load stage refers each load's threshold spread to VFB through the ratio of load gm to input gm. The loads must be LVT and short for V1's headroom at ss_cold and for the V1 pole, so that ratio stays near 1. Long current-source loads in a folded cascode would allow 3 mV, at the cost of a second slew path.
+- The frozen PSR at 10 mA is still set by the code with M0 near its floor (-1.3 dB at ss_cold, code 16), where the replica gain a is small whatever the amplifier does. The PSR rows remain out of reach.
+- The margin is met with less room than before (46.1 degrees worst). The drawn core lost up to 5.6 degrees against its schematic, so a layout of this amplifier needs more margin first.
+
+The slew that the adaptive tail buys was not measured on VG in the regulator. From the output currents above and the estimated 9 pF, it is about 5 V/us at tt and 4 to 5 V/us at ss_cold. The measurements say that VG's large-signal speed is not what the transient rows lack: the DC gain fixed the load step at tt, and the boost made the 50 pF light step worse.
+
 ## Core layout
 
 The core is drawn in Magic by `layout/lynx_core.tcl`, which reads the core's netlists, flattens them and places every device from the kit's generators in rows. Each row has a channel of metal4 tracks below it, one for each net, and nets that leave a row run on metal3 trunks in the left margin. `make layout` writes build/layout/lynx_core.gds and the LVS schematic (the netlists less their cw_ estimates). The floorplan is as follows:
