@@ -57,7 +57,7 @@ $(LAYOUT_DIR)/lynx_core.spice: layout/lvs_reference.py $(CORE_SOURCES)
 
 # EXTRACTION
 # Magic's netlist of the drawn core, as the sign-off extracts it, with its parallel
-# fingers merged so that the whole-circuit transients evaluate each group once.
+# fingers merged so that each group is evaluated once. The core's sign-off simulates it.
 EXTRACT_DIR := $(BUILD)/extracted
 
 extract: $(EXTRACT_DIR)/lynx_core_merged.spice

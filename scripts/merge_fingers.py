@@ -97,7 +97,6 @@ def merge(text):
             first, second = item
             output.append(f"C{numbers[kind]} {first} {second} {capacitors[item]:.6g}")
             numbers[kind] += 1
-            written.add(item)
         elif item not in written:
             drain, gate, source, bulk, model, params = item
             group = groups[item]

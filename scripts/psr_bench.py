@@ -60,11 +60,12 @@ def fill(template, values):
 def missing_cells(netlist_text, cells=FROZEN_CELLS):
     """Netlists of the cells that the sign-off netlist does not define.
 
-    Under the drawn core's configuration the netlist holds the extracted core alone, so
-    the bias and the divider, which are not drawn, come from their schematics.
+    Under the regulator's configuration the netlist holds the leaf cells, so the core's
+    own file is added; under the drawn core's it holds the extracted core alone, so the
+    bias and the divider, which are not drawn, come from their schematics.
     """
-    defined = ngspice_run.subcircuits(netlist_text)
-    return [ROOT / "circuits" / f"{cell}.spice" for cell in cells if cell not in defined]
+    paths = [ROOT / "circuits" / f"{cell}.spice" for cell in cells]
+    return ngspice_run.circuits_to_include(netlist_text, paths)
 
 
 def deck(title, includes, body):

@@ -179,7 +179,7 @@ The third attempt kept the second revision's leaves and changed one thing at a t
 - The servo tail back at 2 uA (0.1 V/us at the sink's gate) and the high-pass corner at 1 MHz, so that the ramp's offset stays near 16 mV. VINT now follows the load within a few microseconds, but `regulation` at ff_hot gave 1.216 V at 5 mA and `load_step` 0.443 V. The code cycles between 4 and 5. After D5 joins, VOUT rises 0.25 V in 0.15 us while VG moves 0.05 V, so M0 cannot give up a full segment (about 2 mA at ff_hot) before the window takes the segment out again. `psr` at tt gave -15.5 dB frozen at 10 mA and -13.5 dB at 0.5 mA (code 1), and -25.2 dB with the loop running at 0.5 mA.
 - The gain stage on VG at four times its current (10 uA base, 7.5 uA for each module) to let VG follow a segment. The crossover moved from about 8 MHz to 25 to 50 MHz and the margin at ff_hot fell to -4.4 degrees at 50 pF and 0.5 mA (`loop_gain`), with `load_step` at 0.722 V.
 
-The attempt is set aside. Its measurements place the limit in the amplifier's output stage: VG must slew several volts per microsecond in both directions while the small-signal gain of the stage stays where the lead-lag was tuned, which needs a class-AB stage on VG and its own compensation. With three recorded attempts the PSR rows stay open. The best worst-case frozen figure measured is the second revision's -14.5 dB (ss_cold, 0.5 mA, code 1 or 2), with -17.2 dB at 10 mA (tt), against the first cut's -1.9 dB that the netlists in circuits/ still give.
+The attempt is set aside. Its measurements place the limit in the amplifier's output stage: VG must slew several volts per microsecond in both directions while the small-signal gain of the stage stays where the lead-lag was tuned, which needs a class-AB stage on VG and its own compensation. With three recorded attempts the PSR rows stay open. The best worst-case frozen figure measured is the second revision's -14.5 dB (ss_cold, 0.5 mA, code 1 or 2), with -17.2 dB at 10 mA (tt), against the first cut's -1.9 dB that the netlists in circuits/ still give. The fourth attempt ("Class-AB amplifier, fourth attempt") tested the class-AB stage and found that VG's large-signal speed is not what the transient rows lack.
 
 ## Two-sided VINT servo
 
