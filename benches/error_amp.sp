@@ -95,7 +95,7 @@ end
 
 * GAIN AT THE ENDS OF VG
 * 0.5 V is VG at ss_cold with M0 near its ceiling, VDD - 0.45 V at ff_hot with M0 near
-* 0.8 mA; the regulator's own VG at ff_hot, code 0, 0.5 mA is VDD - 0.50 V.
+* 0.8 mA, and the regulator's own VG at ff_hot, code 0, 0.5 mA is VDD - 0.50 V.
 foreach tag 0m5 10m
   let load = 0.5m
   if $tag > 0
