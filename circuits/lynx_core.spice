@@ -2,12 +2,13 @@
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16
 
 * The core holds what is drawn: the power stage with M0, the replica with Rint, the
-* error amplifier and the VG clamps. The bias and the divider sit in lynx_rail.
+* error amplifier with its load copy and the VG clamps. The bias and the divider sit in lynx_rail.
 * The amplifier drives VG_AMP, which the level above joins to VG. Keeping the two apart
 * at this level lets the stability bench break the loop between them.
 xpower VDD VSS VOUT VG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 power_stage
 xreplica VDD VSS VOUT VG VINT IB_REPLICA D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 replica
-xamp VDD VSS VREF VFB VINT VG_AMP IB_AMP error_amp
+xamp VDD VSS VREF VFB VINT VG_AMP IB_AMP VLN error_amp
+xcopy VDD VSS VOUT VG VLN D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 load_copy
 xclamp VDD VSS VOUT VG IB_CLAMP CEIL FLOOR vg_clamp
 
 * ESTIMATED WIRE LOADS
