@@ -1,4 +1,4 @@
-.subckt lynx_core VDD VSS VOUT VG VG_AMP VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR
+.subckt lynx_core VDD VSS VOUT VG VG_AMP VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR BOTTOM
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16
 
 * The core holds what is drawn: the power stage with M0, the replica with Rint, the
@@ -8,7 +8,7 @@
 xpower VDD VSS VOUT VG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 power_stage
 xreplica VDD VSS VOUT VG VINT IB_REPLICA D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 replica
 xamp VDD VSS VREF VFB VINT VG_AMP IB_AMP error_amp
-xclamp VDD VSS VOUT VG IB_CLAMP CEIL FLOOR vg_clamp
+xclamp VDD VSS VOUT VG IB_CLAMP D1 CEIL FLOOR BOTTOM vg_clamp
 
 * ESTIMATED WIRE LOADS
 * VOUT runs across the 16 segments, VG across M0, M1 and the replica

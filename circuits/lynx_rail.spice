@@ -6,7 +6,7 @@ xdivider VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VFB VHI VLO divider
 cw_vfb VFB VSS 20f
 
 * ANALOG CORE
-xcore VDD VSS VOUT VG VG VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR
+xcore VDD VSS VOUT VG VG VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR BOTTOM
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 lynx_core
 
 * WINDOW
@@ -17,10 +17,11 @@ xhigh VDD VSS VHI VREF CLK_INT HIGH window_comparator
 * SHIFTER
 * The d_cosim model (shifter_logic) is declared in the deck, which knows where the
 * build put the shared object. The dac levels follow the supply parameter.
-abridge_in [FLOOR CEIL HIGH LOW FREEZE RST_N CLK_INT] [floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d] shifter_adc
+abridge_in [BOTTOM FLOOR CEIL HIGH LOW FREEZE RST_N CLK_INT]
++ [bottom_d floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d] shifter_adc
 * d_cosim maps the first element of a vector to its most significant bit, here MOVED.
 * This core does not use MOVED, so it stays a digital node.
-ashifter [floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d]
+ashifter [bottom_d floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d]
 + [moved_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1] shifter_logic
 abridge_out [c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1] [D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1] shifter_dac
 .model shifter_adc adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=50p fall_delay=50p

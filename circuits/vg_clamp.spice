@@ -1,4 +1,4 @@
-.subckt vg_clamp VDD VSS VOUT VG IBIAS CEIL FLOOR
+.subckt vg_clamp VDD VSS VOUT VG IBIAS D1 CEIL FLOOR BOTTOM
 
 * BIAS
 * 1 uA for each um of width
@@ -46,11 +46,27 @@ xi2p CEIL SCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xi2n CEIL SCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * FLOOR FLAG
-* trips at 1.5 uA, 0.3 mA in M0
+* The remove request trips at 6 uA, 0.94 to 1.75 mA of M0 from ss_cold to ff_hot
+* (schematic, remove_budget), so that no settled code leaves M0 near its floor, where
+* the segments' gain collapses
+xmfr KR VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three times the bias diode's width, so at the 6 uA trip the copy's drain sits at VOUT
+xkr SR VCAS KR VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xnfr SR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* At code 0 there is no segment to remove, so D1 gates the request: FLOOR = D1 & ~SR
+xi4p D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi4n D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo1p NO SR VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xo2p FLOOR D1B NO VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xo1n FLOOR SR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo2n FLOOR D1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BOTTOM FLAG
+* trips at 1.5 uA, just above the 1 uA clamp, so it marks M0 held at its floor
 xmff KT VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkt SF VCAS KT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnff SF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xi3p FLOOR SF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi3n FLOOR SF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi3p BOTTOM SF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi3n BOTTOM SF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends vg_clamp

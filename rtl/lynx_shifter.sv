@@ -14,6 +14,7 @@ module lynx_shifter #(
   input  logic                high,
   input  logic                ceil,
   input  logic                floor,
+  input  logic                bottom,  // M0 at its floor clamp
   output logic [SEGMENTS-1:0] code,
   output logic                moved  // high for MOVED_CYCLES cycles after each code move
 );
@@ -51,9 +52,11 @@ module lynx_shifter #(
   assign add_ready    = window_add ? (stride_count == 0) : flag_add & (pace_count == 0);
   assign remove_ready = window_remove ? (stride_count == 0) : flag_remove & (pace_count == 0);
 
-  // Window and flag together override the hold-off against their direction.
+  // Window and clamp flag together override the hold-off against their direction. A
+  // remove takes BOTTOM, not FLOOR: FLOOR asks for a remove while M0 still has current
+  // to give, so a dip after an add would take the new segment straight back.
   assign add_held    = (holdoff_count != 0) & ~last_add & ~(low & ceil);
-  assign remove_held = (holdoff_count != 0) & last_add & ~(high & floor);
+  assign remove_held = (holdoff_count != 0) & last_add & ~(high & bottom);
 
   assign add    = ~freeze & add_ready & ~add_held & ~code[SEGMENTS-1];
   assign remove = ~freeze & remove_ready & ~remove_held & code[0];

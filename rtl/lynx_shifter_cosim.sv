@@ -6,7 +6,7 @@ module lynx_shifter_cosim #(
   parameter int STRIDE  = 4,
   parameter int MOVED_CYCLES = 16
 ) (
-  input  logic [6:0]  din,  // {floor, ceil, high, low, freeze, rst_n, clk}
+  input  logic [7:0]  din,  // {bottom, floor, ceil, high, low, freeze, rst_n, clk}
   output logic [16:0] dout  // {moved, code[15:0]}
 );
 
@@ -24,6 +24,7 @@ module lynx_shifter_cosim #(
     .high  (din[4]),
     .ceil  (din[5]),
     .floor (din[6]),
+    .bottom(din[7]),
     .code  (dout[15:0]),
     .moved (dout[16])
   );

@@ -12,7 +12,7 @@ PACE = 16
 STRIDE = 4
 MOVED_CYCLES = 16
 SHORT_MOVED_CYCLES = 11  # a second build, unequal to every other timer
-SAMPLES = 741  # one every 10 ns from 0 to 7400 ns
+SAMPLES = 931  # one every 10 ns from 0 to 9300 ns
 SEGMENTS = 16
 RESET_FALLS = (373, 380)  # rst_n falls 1 ns after these edges
 FREEZES = ((122, 126), (641, 680))  # edges at which freeze is high
@@ -259,8 +259,8 @@ def test_reversal_holdoff_blocks_remove(counts):
     assert moves(counts, 66, 74) == []
 
 
-def test_high_with_floor_overrides_add_holdoff(counts):
-    # last add at edge 65, hold-off through 81
+def test_high_with_bottom_overrides_add_holdoff(counts):
+    # last add at edge 65, hold-off through 81; floor is asserted too, as at the clamp
     assert moves(counts, 75, 87) == [(75 + STRIDE * step, 15 - step) for step in range(4)]
 
 
@@ -357,9 +357,33 @@ def test_low_alone_adds_after_holds(counts):
 
 
 def test_moves_spaced_for_the_moved_window(counts):
-    # single adds and removes, a long freeze, and high with floor overriding the add hold-off
-    assert moves(counts, 560, SAMPLES - 2) == [
+    # single adds and removes, a long freeze, and high with bottom overriding the add hold-off
+    assert moves(counts, 560, 740) == [
         (560, 11), (571, 12), (600, 11), (607, 10), (640, 11), (681, 10), (700, 11), (709, 10)]
+
+
+# FLOOR AND BOTTOM
+def test_high_with_floor_waits_out_add_holdoff(counts):
+    # floor is a remove request only, so high with floor after the add at 750 waits
+    first_remove = 750 + HOLDOFF + 1
+    assert moves(counts, 741, 789) == [(750, 11), (first_remove, 10)]
+
+
+def test_floor_alone_waits_out_add_holdoff_then_is_paced(counts):
+    # The pace after the add at 790 runs out one edge before the hold-off.
+    first_remove = 790 + HOLDOFF + 1
+    assert first_remove > 790 + PACE
+    assert moves(counts, 790, 849) == [(790, 11), (first_remove, 10), (first_remove + PACE, 9)]
+
+
+def test_high_with_bottom_alone_overrides_add_holdoff(counts):
+    # the remove comes a stride after the add at 850, without floor
+    assert moves(counts, 850, 879) == [(850, 10), (850 + STRIDE, 9)]
+
+
+def test_floor_with_bottom_waits_out_add_holdoff_without_high(counts):
+    first_remove = 880 + HOLDOFF + 1
+    assert moves(counts, 880, SAMPLES - 2) == [(880, 10), (first_remove, 9)]
 
 
 # MOVED WINDOW
@@ -406,6 +430,13 @@ def test_moved_windows_over_the_whole_run(moved):
         (640, 640 + n - 1),  # runs out under freeze
         (681, 681 + n - 1),
         (700, 709 + n - 1),
+        (750, 750 + n - 1),  # 17 edges before the remove at 767: one low edge
+        (767, 767 + n - 1),
+        (790, 790 + n - 1),
+        (807, 823 + n - 1),
+        (850, 854 + n - 1),
+        (880, 880 + n - 1),
+        (897, 897 + n - 1),
     ]
 
 

@@ -6,13 +6,13 @@ Lynx-rail shifter co-simulation through d_cosim and Verilator
 .param supply=1.8
 
 * SHIFTER WITH BRIDGES
-.subckt shifter_digital clk rst_n freeze low high ceil floor
+.subckt shifter_digital clk rst_n freeze low high ceil floor bottom
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 moved supply=1.8
-abridge_in [floor ceil high low freeze rst_n clk]
-+ [floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d] shifter_adc
+abridge_in [bottom floor ceil high low freeze rst_n clk]
++ [bottom_d floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d] shifter_adc
 * d_cosim maps the first element of a vector to its most significant bit, so the
 * output vector {moved, code[15:0]} starts with moved.
-ashifter [floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d]
+ashifter [bottom_d floor_d ceil_d high_d low_d freeze_d rst_n_d clk_d]
 + [moved_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1] shifter_logic
 abridge_out [moved_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1]
 + [moved d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1] shifter_dac
@@ -20,7 +20,7 @@ abridge_out [moved_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1]
 .model shifter_dac dac_bridge out_low=0 out_high={supply} out_undef={supply/2} t_rise=100p t_fall=100p
 .ends
 
-xshifter clk rst_n freeze low high ceil floor
+xshifter clk rst_n freeze low high ceil floor bottom
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 moved shifter_digital supply={supply}
 
 * CLOCK AND RESET
@@ -37,7 +37,12 @@ vrst_n rst_n 0 pwl(
 * Each input changes at a multiple of 10 ns, half a period before the clock edge.
 * From 5600 ns the requests space single moves for the moved window: adds at edges 560
 * and 571, removes at 600 and 607, an add at 640 followed by a freeze over edges 641 to
-* 680 with low and then high asserted, an add at 700 and a remove on high with floor at 709.
+* 680 with low and then high asserted, an add at 700 and a remove on high with bottom at 709.
+* From 7500 ns each add is followed by a remove request inside its hold-off: high with floor
+* (held until edge 767), floor alone (held until 807, then paced), high with bottom alone
+* (through at 854), and floor with bottom but without high (held until 897).
+* Wherever bottom is asserted with floor, as the flags do at the clamp, it is also the
+* override of the earlier sequences.
 vlow low 0 pwl(
 + 0 0 50n 0 50.1n {supply} 710n {supply}
 + 710.1n 0 920n 0 920.1n {supply} 970n {supply}
@@ -53,7 +58,11 @@ vlow low 0 pwl(
 + 5610.1n 0 5710n 0 5710.1n {supply} 5720n {supply}
 + 5720.1n 0 6400n 0 6400.1n {supply} 6600n {supply}
 + 6600.1n 0 7000n 0 7000.1n {supply} 7010n {supply}
-+ 7010.1n 0)
++ 7010.1n 0 7500n 0 7500.1n {supply} 7510n {supply}
++ 7510.1n 0 7900n 0 7900.1n {supply} 7910n {supply}
++ 7910.1n 0 8500n 0 8500.1n {supply} 8510n {supply}
++ 8510.1n 0 8800n 0 8800.1n {supply} 8810n {supply}
++ 8810.1n 0)
 vhigh high 0 pwl(
 + 0 0 710n 0 710.1n {supply} 880n {supply}
 + 880.1n 0 1160n 0 1160.1n {supply} 1200n {supply}
@@ -65,7 +74,9 @@ vhigh high 0 pwl(
 + 6010.1n 0 6070n 0 6070.1n {supply} 6080n {supply}
 + 6080.1n 0 6600n 0 6600.1n {supply} 6820n {supply}
 + 6820.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
-+ 7100.1n 0)
++ 7100.1n 0 7520n 0 7520.1n {supply} 7680n {supply}
++ 7680.1n 0 8540n 0 8540.1n {supply} 8550n {supply}
++ 8550.1n 0)
 vceil ceil 0 pwl(
 + 0 0 980n 0 980.1n {supply} 1020n {supply}
 + 1020.1n 0 2200n 0 2200.1n {supply} 3040n {supply}
@@ -81,7 +92,16 @@ vfloor floor 0 pwl(
 + 4880.1n 0 5010n 0 5010.1n {supply} 5210n {supply}
 + 5210.1n 0 5310n 0 5310.1n {supply} 5410n {supply}
 + 5410.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
-+ 7100.1n 0)
++ 7100.1n 0 7520n 0 7520.1n {supply} 7680n {supply}
++ 7680.1n 0 7920n 0 7920.1n {supply} 8240n {supply}
++ 8240.1n 0 8820n 0 8820.1n {supply} 8980n {supply}
++ 8980.1n 0)
+vbottom bottom 0 pwl(
++ 0 0 750n 0 750.1n {supply} 880n {supply}
++ 880.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
++ 7100.1n 0 8540n 0 8540.1n {supply} 8550n {supply}
++ 8550.1n 0 8820n 0 8820.1n {supply} 8980n {supply}
++ 8980.1n 0)
 vfreeze freeze 0 pwl(
 + 0 0 1220n 0 1220.1n {supply} 1270n {supply}
 + 1270.1n 0 6410n 0 6410.1n {supply} 6810n {supply}
@@ -91,7 +111,7 @@ vfreeze freeze 0 pwl(
 
 .control
 set num_threads=1
-tran 10n 7400n
+tran 10n 9300n
 
 * CODE AND MOVED SAMPLES
 * linearize samples every 10 ns, half a period after each edge, where the code is settled.
