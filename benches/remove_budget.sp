@@ -16,13 +16,14 @@ vtrim0 trim0 0 0
 xbias vdd 0 ib_amp ib_replica ib_clamp bias
 xdivider vdd 0 vout trim0 trim1 trim2 trim3 trim4 vfb vhi vlo divider
 cw_vfb vfb 0 20f
-xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor
+xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor bottom
 + d1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lynx_core
 vd1 d1 0 0
 iload vout 0 1m
 
 .control
 set num_threads=1
+save v(vdd) v(ceil) v(floor) v(bottom) @m.xcore.xpower.xm0.msky130_fd_pr__pfet_01v8[id]
 
 * CEIL trips where M0 carries the load alone at code 0; with one segment on, the load
 * at the trip is larger by that segment's current at the same gate voltage.
@@ -34,17 +35,34 @@ alter vd1 dc = $&supply
 dc iload 3m 10m 50u
 meas dc ceil_code1 when v(ceil) = 0.9 rise = 1
 set code1_plot = "$curplot"
+
+* FLOOR is gated off at code 0, so it is read at code 1, as M0's own current. The
+* kit's device is a subcircuit, so the current comes from its inner model instance.
+dc iload 5m 0.5m -50u
+let m0_current = @m.xcore.xpower.xm0.msky130_fd_pr__pfet_01v8[id]
+meas dc floor_code1 find m0_current when v(floor) = 0.9 rise = 1
+set floor_plot = "$curplot"
+
+* BOTTOM at code 0, where FLOOR must stay low; the light end holds M0 at its floor clamp
 alter vd1 dc = 0
 dc iload 0.8m 50u -10u
-meas dc floor_code0 when v(floor) = 0.9 rise = 1
+let m0_current = @m.xcore.xpower.xm0.msky130_fd_pr__pfet_01v8[id]
+meas dc bottom_code0 find m0_current when v(bottom) = 0.9 rise = 1
+meas dc floor_code0_max max v(floor)
+meas dc clamp_code0 min m0_current
 
 let ceiling_ma = {$code0_plot}.ceil_code0 * 1e3
 let segment_ma = ({$code1_plot}.ceil_code1 - {$code0_plot}.ceil_code0) * 1e3
-let floor_ma = floor_code0 * 1e3
-let remove_margin_ma = ceiling_ma - segment_ma - floor_ma
+let floor_ma = {$floor_plot}.floor_code1 * 1e3
+let bottom_ma = bottom_code0 * 1e3
+let clamp_ma = clamp_code0 * 1e3
+let remove_margin_ma = ceiling_ma - segment_ma - 1.125 * floor_ma
 echo "ceiling_ma = $&ceiling_ma"
 echo "segment_ma = $&segment_ma"
 echo "floor_ma = $&floor_ma"
+echo "bottom_ma = $&bottom_ma"
+echo "clamp_ma = $&clamp_ma"
+echo "floor_code0_v = $&floor_code0_max"
 echo "remove_margin_ma = $&remove_margin_ma"
 .endc
 .end
