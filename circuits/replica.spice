@@ -2,7 +2,7 @@
 
 * M0 COPY
 * 16 um, M0 over 25 in the same 2 um fingers
-xm4 VINT VG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=17.16 ps=17.16
+xm4_0 VINT VG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=17.16 ps=17.16
 
 * SLICES
 xsl1 VDD VSS VINT VG D1 replica_slice

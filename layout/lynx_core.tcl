@@ -495,7 +495,7 @@ proc column {k stage} {
     if {$k == 0} {
         if {$stage != 1} {return {}}
         lassign [halves xpower/xm0] m0a m0b
-        return [list $m0a [dev xreplica/xm4] $m0b]
+        return [list $m0a [dev xreplica/xm4_0] $m0b]
     }
     set seg xpower/xseg$k
     set slice xreplica/xsl$k
