@@ -1,3 +1,5 @@
+* Template: psr_bench.py fills @iload@ and @cload@; {vdd} is left to ngspice
+
 * SUPPLY WITH AC RIPPLE, REFERENCE AND TRIM
 vsupply vdd 0 dc {vdd} ac 1
 vref_src vref_src 0 1.2
@@ -35,8 +37,8 @@ vd15 d15 0 0
 vd16 d16 0 0
 
 * LOAD
-iload vout 0 {iload}
-cload vout 0 {cload}
+iload vout 0 @iload@
+cload vout 0 @cload@
 
 .control
 set num_threads=1

@@ -1,3 +1,5 @@
+* Template: psr_bench.py fills @iload@, @cload@ and @root@; {vdd} is left to ngspice
+
 * SUPPLY WITH RIPPLE AND REFERENCE
 * 10 mV at 1 MHz through 0.5 Ohm, from 6 us when the code has settled
 bsupply vdd_src 0 v = {vdd} + (time > 6u ? 10m * sin(2 * pi * 1e6 * (time - 6u)) : 0)
@@ -18,10 +20,10 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * LOAD
-iload vout 0 {iload}
-cload vout 0 {cload}
+iload vout 0 @iload@
+cload vout 0 @cload@
 
-.model shifter_logic d_cosim simulation="{root}/build/shifter/lynx_shifter_cosim.so" delay=300p
+.model shifter_logic d_cosim simulation="@root@/build/shifter/lynx_shifter_cosim.so" delay=300p
 xdut vdd 0 vout vref clk rst_n freeze trim0 trim1 trim2 trim3 trim4 lynx_rail supply={vdd}
 
 .control

@@ -1,12 +1,14 @@
+* Template: lynx_trim.py fills @trim0@ to @trim4@; {vdd} is left to ngspice
+
 * SUPPLY, REFERENCE AND TRIM
 vsupply vdd 0 {vdd}
 vref_src vref_src 0 1.2
 rref vref_src vref 1k
-vtrim0 t0 0 {vdd*{trim0}}
-vtrim1 t1 0 {vdd*{trim1}}
-vtrim2 t2 0 {vdd*{trim2}}
-vtrim3 t3 0 {vdd*{trim3}}
-vtrim4 t4 0 {vdd*{trim4}}
+vtrim0 t0 0 {vdd*@trim0@}
+vtrim1 t1 0 {vdd*@trim1@}
+vtrim2 t2 0 {vdd*@trim2@}
+vtrim3 t3 0 {vdd*@trim3@}
+vtrim4 t4 0 {vdd*@trim4@}
 
 * FROZEN CODE
 * Two segments leave M0 near 2 mA at 5 mA, inside its range.

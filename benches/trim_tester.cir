@@ -1,6 +1,7 @@
 Lynx-rail production trim, one tester insertion
+* Template: lynx_trim.py fills @kit@ and @trim0@ to @trim4@; {vdd} is left to ngspice
 
-.lib {kit} tt
+.lib @kit@ tt
 .temp 27
 .param vdd=1.8
 .include ../circuits/power_stage.spice
@@ -25,11 +26,11 @@ vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 vrst_n rst_n 0 {vdd}
 vfreeze freeze 0 0
-vtrim0 trim0 0 {vdd*{trim0}}
-vtrim1 trim1 0 {vdd*{trim1}}
-vtrim2 trim2 0 {vdd*{trim2}}
-vtrim3 trim3 0 {vdd*{trim3}}
-vtrim4 trim4 0 {vdd*{trim4}}
+vtrim0 trim0 0 {vdd*@trim0@}
+vtrim1 trim1 0 {vdd*@trim1@}
+vtrim2 trim2 0 {vdd*@trim2@}
+vtrim3 trim3 0 {vdd*@trim3@}
+vtrim4 trim4 0 {vdd*@trim4@}
 
 * 5 MA LOAD
 iload vout 0 5m

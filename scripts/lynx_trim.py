@@ -71,7 +71,7 @@ def fill_code(template, code):
         raise TrimError(f"code {code} is outside {CODE_MIN}..{CODE_MAX}")
     text = template
     for bit in range(BITS):
-        placeholder = "{trim%d}" % bit
+        placeholder = "@trim%d@" % bit
         if placeholder not in text:
             raise TrimError(f"deck template has no {placeholder} placeholder")
         text = text.replace(placeholder, str((code >> bit) & 1))
@@ -138,8 +138,8 @@ def require_env(name):
 # COMMANDS
 def command_tester(args):
     template_path = Path(args.template).resolve()
-    # ngspice does not expand environment variables in .lib, so the deck names the kit as {kit}
-    template = template_path.read_text().replace("{kit}", str(kit_library()))
+    # ngspice does not expand environment variables in .lib, so the deck names the kit as @kit@
+    template = template_path.read_text().replace("@kit@", str(kit_library()))
     if args.workdir:
         workdir = Path(args.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
@@ -176,13 +176,13 @@ def main(argv=None):
 
     tester = commands.add_parser("tester", help="trim one part from a tester deck template")
     tester.add_argument("--template", required=True,
-                        help="deck with {trim0}..{trim4} that prints vout_avg")
+                        help="deck with @trim0@..@trim4@ that prints vout_avg")
     tester.add_argument("--workdir", help="folder for the filled decks and logs")
     tester.set_defaults(handler=command_tester)
 
     dc = commands.add_parser("dc", help="frozen-code DC trim under the signoff environment")
     dc.add_argument("--fragment", required=True,
-                    help="deck fragment with {trim0}..{trim4} and a node vout")
+                    help="deck fragment with @trim0@..@trim4@ and a node vout")
     dc.add_argument("--circuit", help="top-level circuit file to include")
     dc.set_defaults(handler=command_dc)
 

@@ -50,7 +50,7 @@ def row_value(name):
 def fill(template, values):
     text = template
     for key, value in values.items():
-        placeholder = "{%s}" % key
+        placeholder = "@%s@" % key
         if placeholder not in text:
             raise PsrError(f"deck template has no {placeholder} placeholder")
         text = text.replace(placeholder, str(value))

@@ -40,7 +40,7 @@ def main():
                              f"{trim.CODE_MIN}..{trim.CODE_MAX}")
 
     # LOAD SEQUENCE AT THE CORNER
-    body = trim.fill_code(SEQUENCE.read_text(), code).replace("{root}", str(ROOT))
+    body = trim.fill_code(SEQUENCE.read_text(), code).replace("@root@", str(ROOT))
     lines = ["* Lynx-rail regulation with the code kept", f".include {header}", f".include {netlist}"]
     lines += [f".include {circuit}" for circuit in ngspice_run.circuits_to_include(Path(netlist).read_text(), CIRCUITS)]
     stdout = ngspice_run.run_deck("\n".join(lines + [body, ""]), workdir / "regulation.cir",

@@ -88,20 +88,20 @@ def test_failed_verify_is_rejected():
 
 
 def test_fill_code_sets_bits_msb_last():
-    template = "a {trim0} b {trim1} c {trim2} d {trim3} e {trim4} {vdd}"
+    template = "a @trim0@ b @trim1@ c @trim2@ d @trim3@ e @trim4@ {vdd}"
     assert lynx_trim.fill_code(template, 18) == "a 0 b 1 c 0 d 0 e 1 {vdd}"
 
 
 def test_template_without_placeholder_fails():
-    with pytest.raises(lynx_trim.TrimError, match=r"\{trim4\}"):
-        lynx_trim.fill_code("{trim0} {trim1} {trim2} {trim3}", 3)
+    with pytest.raises(lynx_trim.TrimError, match="@trim4@"):
+        lynx_trim.fill_code("@trim0@ @trim1@ @trim2@ @trim3@", 3)
 
 
 # NGSPICE FAILURES
 def test_missing_measurement_from_ngspice_fails(tmp_path):
     needs_ngspice()
-    template = ("* no average\nV1 a 0 {trim0}\nR1 a 0 1k\nVx x 0 {trim1}\nVy y 0 {trim2}\n"
-                "Vz z 0 {trim3}\nVw w 0 {trim4}\n.tran 1n 10n\n"
+    template = ("* no average\nV1 a 0 @trim0@\nR1 a 0 1k\nVx x 0 @trim1@\nVy y 0 @trim2@\n"
+                "Vz z 0 @trim3@\nVw w 0 @trim4@\n.tran 1n 10n\n"
                 ".meas tran vout_max max v(a)\n.end\n")
     with pytest.raises(ngspice_run.NgspiceError, match="vout_avg is missing"):
         lynx_trim.trim_part(lynx_trim.tester_measure(template, tmp_path, tmp_path))
@@ -174,7 +174,7 @@ def test_tester_with_a_missing_kit_fails(tmp_path):
     assert "vout_avg" in result.stderr
     deck = (tmp_path / "work" / "tester_code16.cir").read_text()
     assert f".lib {tmp_path / 'nokit'}/sky130A/" in deck
-    assert "{kit}" not in deck
+    assert "@kit@" not in deck
 
 
 def test_tester_with_a_relative_workdir(tmp_path):

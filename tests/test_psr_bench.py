@@ -156,8 +156,8 @@ def test_missing_sum_fails():
 
 # DECK TEMPLATES
 def test_missing_placeholder_fails():
-    with pytest.raises(PsrError, match=r"\{cload\}"):
-        psr_bench.fill("iload vout 0 {iload}\n", {"iload": "10m", "cload": "500p"})
+    with pytest.raises(PsrError, match="@cload@"):
+        psr_bench.fill("iload vout 0 @iload@\n", {"iload": "10m", "cload": "500p"})
 
 
 def test_templates_take_the_row_and_the_root():

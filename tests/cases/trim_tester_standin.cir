@@ -1,18 +1,18 @@
 * Lynx-rail stand-in tester deck, trim procedure test
+* Template: lynx_trim.py fills @kit@ and @trim0@ to @trim4@
 
-* lynx_trim.py fills {kit} with the kit library under $PDK_ROOT
-.lib {kit} tt
+.lib @kit@ tt
 .include ../../circuits/divider.spice
 .temp 27
 .option seed=1
 
 * SUPPLIES AND TRIM
 Vsupply vdd 0 1.8
-Vtrim0 t0 0 {1.8*{trim0}}
-Vtrim1 t1 0 {1.8*{trim1}}
-Vtrim2 t2 0 {1.8*{trim2}}
-Vtrim3 t3 0 {1.8*{trim3}}
-Vtrim4 t4 0 {1.8*{trim4}}
+Vtrim0 t0 0 {1.8*@trim0@}
+Vtrim1 t1 0 {1.8*@trim1@}
+Vtrim2 t2 0 {1.8*@trim2@}
+Vtrim3 t3 0 {1.8*@trim3@}
+Vtrim4 t4 0 {1.8*@trim4@}
 
 * STAND-IN REGULATOR
 * The amplifier is an ideal gain stage with a 9 mV input offset, so the part reads
