@@ -43,25 +43,22 @@ let m0_current = @m.xcore.xpower.xm0.msky130_fd_pr__pfet_01v8[id]
 meas dc floor_code1 find m0_current when v(floor) = 0.9 rise = 1
 set floor_plot = "$curplot"
 
-* BOTTOM at code 0, where FLOOR must stay low; the light end holds M0 at its floor clamp
+* BOTTOM at code 0, where FLOOR must stay low
 alter vd1 dc = 0
 dc iload 0.8m 50u -10u
 let m0_current = @m.xcore.xpower.xm0.msky130_fd_pr__pfet_01v8[id]
 meas dc bottom_code0 find m0_current when v(bottom) = 0.9 rise = 1
 meas dc floor_code0_max max v(floor)
-meas dc clamp_code0 min m0_current
 
 let ceiling_ma = {$code0_plot}.ceil_code0 * 1e3
 let segment_ma = ({$code1_plot}.ceil_code1 - {$code0_plot}.ceil_code0) * 1e3
 let floor_ma = {$floor_plot}.floor_code1 * 1e3
 let bottom_ma = bottom_code0 * 1e3
-let clamp_ma = clamp_code0 * 1e3
 let remove_margin_ma = ceiling_ma - segment_ma - 1.125 * floor_ma
 echo "ceiling_ma = $&ceiling_ma"
 echo "segment_ma = $&segment_ma"
 echo "floor_ma = $&floor_ma"
 echo "bottom_ma = $&bottom_ma"
-echo "clamp_ma = $&clamp_ma"
 echo "floor_code0_v = $&floor_code0_max"
 echo "remove_margin_ma = $&remove_margin_ma"
 .endc
