@@ -1,24 +1,9 @@
 Lynx-rail remove budget: ceiling less one segment against the floor flag
 
 .include $ROOT/circuits/lynx_core.spice
+.include $ROOT/benches/frozen_core.inc
 
-* SUPPLY AND REFERENCE
-vsupply vdd 0 {vdd}
-vref_src vref_src 0 1.2
-rref vref_src vref 1k
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-
-* BIAS, DIVIDER AND CORE AT A FROZEN CODE
-xbias vdd 0 ib_amp ib_replica ib_clamp bias
-xdivider vdd 0 vout trim0 trim1 trim2 trim3 trim4 vfb vhi vlo divider
-cw_vfb vfb 0 20f
-xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor bottom
-+ d1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lynx_core
-vd1 d1 0 0
+* LOAD
 iload vout 0 1m
 
 .control

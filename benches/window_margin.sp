@@ -1,24 +1,7 @@
 Lynx-rail window margin at every in-range frozen code
 
 .include $ROOT/circuits/lynx_core.spice
-
-* SUPPLY AND REFERENCE
-vsupply vdd 0 {vdd}
-vref_src vref_src 0 1.2
-rref vref_src vref 1k
-cref vref 0 10p
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-
-* BIAS, DIVIDER AND CORE
-xbias vdd 0 ib_amp ib_replica ib_clamp bias
-xdivider vdd 0 vout trim0 trim1 trim2 trim3 trim4 vfb vhi vlo divider
-cw_vfb vfb 0 20f
-xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor bottom
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
+.include $ROOT/benches/frozen_core.inc
 
 * WINDOW
 * The clock starts at 5 ns, so that the first decisions come after the latches have
@@ -30,24 +13,6 @@ cw_clk clk_int 0 50f
 xlow vdd 0 vref vlo clk_int low window_comparator
 xhigh vdd 0 vhi vref clk_int high window_comparator
 
-* SEGMENT CODE
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-vd7 d7 0 0
-vd8 d8 0 0
-vd9 d9 0 0
-vd10 d10 0 0
-vd11 d11 0 0
-vd12 d12 0 0
-vd13 d13 0 0
-vd14 d14 0 0
-vd15 d15 0 0
-vd16 d16 0 0
-
 * LOAD
 iload vout 0 {iload}
 cload vout 0 {cload}
@@ -56,26 +21,12 @@ cload vout 0 {cload}
 set num_threads=1
 option noinit
 save v(vdd) v(vout) v(vref) v(vlo) v(vhi) v(ceil) v(floor) v(low) v(high)
-op
-let supply = v(vdd)
-set supply_level = "$&supply"
-let threshold = supply / 2
-set threshold_level = "$&threshold"
-set in_range = 0
 set window_flags = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    if $k <= $code
-      alter vd$k dc = $supply_level
-    else
-      alter vd$k dc = 0
-    end
-  end
-  op
-  let ceil_level = v(ceil)
-  let floor_level = v(floor)
-  if ceil_level < $threshold_level and floor_level < $threshold_level
-    set in_range = 1
+.endc
+
+.include $ROOT/benches/frozen_codes.inc
+.control
+    set threshold_level = "$&half"
     let low_margin_mv = (v(vlo) - v(vref)) * 1000
     let high_margin_mv = (v(vref) - v(vhi)) * 1000
     set low_margin = "$&low_margin_mv"
@@ -101,14 +52,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let flags = $window_flags + low_cycles + high_cycles
     set window_flags = "$&flags"
     echo "code $code low_cycles $&low_cycles high_cycles $&high_cycles low_margin_mv $low_margin high_margin_mv $high_margin"
-  else
-    echo "code $code out of range ceil $&ceil_level floor $&floor_level"
-  end
-end
+.endc
+.include $ROOT/benches/frozen_codes_end.inc
+.control
 if $in_range = 1
   echo "window_flags = $window_flags"
-else
-  echo "no code keeps M0 inside its range at this load"
 end
 rusage time
 .endc

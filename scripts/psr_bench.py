@@ -24,7 +24,8 @@ LOOP_SUMS = ("loop_out_sin", "loop_out_cos", "loop_in_sin", "loop_in_cos")
 SPICE_VALUE = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*", re.IGNORECASE)
 FROZEN_PREFIX = "frozen code"
 FROZEN_MEASURED = re.compile(r"frozen code (\d+) 1mhz_db (\S+) 10mhz_db (\S+)")
-FROZEN_SKIPPED = re.compile(r"frozen code (\d+) out of range(?: .*)?")
+# The shared code loop reports a skipped code without the word "frozen".
+FROZEN_SKIPPED = re.compile(r"(?:frozen )?code (\d+) out of range(?: .*)?")
 
 
 class PsrError(Exception):
@@ -100,7 +101,7 @@ def parse_frozen(text):
     results = {}
     for line in text.splitlines():
         line = line.strip()
-        if not line.startswith(FROZEN_PREFIX):
+        if not line.startswith(FROZEN_PREFIX) and not FROZEN_SKIPPED.fullmatch(line):
             continue
         measured = FROZEN_MEASURED.fullmatch(line)
         skipped = FROZEN_SKIPPED.fullmatch(line)
@@ -194,7 +195,7 @@ def main(argv=None):
     load = {"iload": row_value("SIGNOFF_ILOAD"), "cload": row_value("SIGNOFF_CLOAD")}
 
     # FROZEN CODES, AC
-    body = fill(FROZEN_TEMPLATE.read_text(), load)
+    body = fill(FROZEN_TEMPLATE.read_text(), {**load, "root": ROOT})
     extra = missing_cells(Path(netlist).read_text())
     text = deck("* Lynx-rail supply rejection at every frozen code", [header, netlist, *extra], body)
     stdout = simulate(text, workdir / "psr_frozen.cir", "the frozen-code rejection")

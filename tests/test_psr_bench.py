@@ -161,11 +161,20 @@ def test_missing_placeholder_fails():
 
 
 def test_templates_take_the_row_and_the_root():
-    frozen = psr_bench.fill(psr_bench.FROZEN_TEMPLATE.read_text(), {"iload": "10m", "cload": "500p"})
+    frozen = psr_bench.fill(psr_bench.FROZEN_TEMPLATE.read_text(),
+                            {"iload": "10m", "cload": "500p", "root": "/project"})
     loop = psr_bench.fill(psr_bench.LOOP_TEMPLATE.read_text(),
                           {"iload": "0.5m", "cload": "500p", "root": "/project"})
     assert "iload vout 0 10m" in frozen and "cload vout 0 500p" in frozen
     assert "iload vout 0 0.5m" in loop and 'simulation="/project/build/' in loop
+    assert ".include /project/benches/frozen_core.inc" in frozen
+
+
+def test_shared_loop_reports_a_skipped_code():
+    text = frozen_output({7: (-22.6, -3.45)}).replace(
+        "frozen code 8 out of range ceil 1.8 floor 7.49456E-07", "code 8 out of range ceil 1.8 floor 7.49456E-07")
+    results = psr_bench.parse_frozen(text)
+    assert results[8] is None and results[7] == (-22.6, -3.45)
 
 
 # NGSPICE LOG
