@@ -1,12 +1,14 @@
+* Template: lynx_trim.py fills @trim0@ to @trim4@; {vdd} is left to ngspice
+
 * SUPPLY, REFERENCE AND TRIM
 vsupply vdd 0 {vdd}
 vref_src vref_src 0 1.2
 rref vref_src vref 1k
-vtrim0 t0 0 {vdd*{trim0}}
-vtrim1 t1 0 {vdd*{trim1}}
-vtrim2 t2 0 {vdd*{trim2}}
-vtrim3 t3 0 {vdd*{trim3}}
-vtrim4 t4 0 {vdd*{trim4}}
+vtrim0 t0 0 {vdd*@trim0@}
+vtrim1 t1 0 {vdd*@trim1@}
+vtrim2 t2 0 {vdd*@trim2@}
+vtrim3 t3 0 {vdd*@trim3@}
+vtrim4 t4 0 {vdd*@trim4@}
 
 * FROZEN CODE
 * Two segments leave M0 near 2 mA at 5 mA, inside its range.
@@ -31,6 +33,6 @@ vd16 d16 0 0
 xbias vdd 0 ib_amp ib_replica ib_clamp bias
 xdivider vdd 0 vout t0 t1 t2 t3 t4 vfb vhi vlo divider
 cw_vfb vfb 0 20f
-xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor
+xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor bottom
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
 iload vout 0 5m
