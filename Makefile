@@ -40,7 +40,8 @@ divider:
 # LAYOUT
 # The core drawn by Magic from its netlists, and the schematic that LVS compares it with.
 LAYOUT_DIR := $(BUILD)/layout
-CORE_SOURCES := $(addprefix circuits/,lynx_core.spice power_stage.spice replica.spice error_amp.spice vg_clamp.spice)
+CORE_SOURCES := $(addprefix circuits/,lynx_core.spice power_stage.spice replica.spice error_amp.spice \
+  load_copy.spice vg_clamp.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_DIR)/lynx_core.gds $(LAYOUT_DIR)/lynx_core.spice

@@ -16,8 +16,9 @@ xreplica_load ib_replica ib_replica 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 
 xclamp_load ib_clamp ib_clamp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * LOAD COPY
-* The load copy block is not built yet. Its output device is drawn here as a w = 10, l = 1
-* diode fed with (load + 10 uA) / 100 from the bench.
+* The load copy follows the power stage's gate, which this bench does not hold, so its
+* output diode (w = 10, l = 1) is fed here with the pass current over 100 that it
+* carries at each load, (load + 10 uA) / 100.
 iload_copy vdd vln 5.1u
 xload_copy vln vln 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -44,6 +45,9 @@ foreach tag 0m5 2m 5m 10m
   op
   let supply_ua = i(vamp) * 1e6
   echo "supply_ua_$tag = $&supply_ua"
+  if load < 1m
+    echo "supply_light_ua = $&supply_ua"
+  end
   let short_na = i(vvg) * 1e9
   set short_level = "$&short_na"
 
@@ -56,6 +60,7 @@ foreach tag 0m5 2m 5m 10m
   ac lin 1 80meg 80meg
   let lag = -180 / pi * cph(i(vvg))
   echo "phase_vfb_80mhz_deg_$tag = $&lag"
+  echo "phase_80mhz_deg = $&lag"
   alter vfb_src ac = 0
 
   * VHP PATH
@@ -66,6 +71,7 @@ foreach tag 0m5 2m 5m 10m
   ac lin 1 80meg 80meg
   let lag = -180 / pi * cph(i(vvg) / (v(xamp.vhp) - v(vref)))
   echo "phase_vhp_80mhz_deg_$tag = $&lag"
+  echo "phase_80mhz_deg = $&lag"
   alter vint_src ac = 0
 
   * OUTPUT CONDUCTANCE AND DC GAIN
@@ -73,6 +79,7 @@ foreach tag 0m5 2m 5m 10m
   ac lin 1 10 10
   let gain = db($gm_level / -real(i(vvg)) * 1e-6)
   echo "gain_vfb_db_$tag = $&gain"
+  echo "gain_vfb_db = $&gain"
   alter vvg ac = 0
 
   * OFFSET AT VFB

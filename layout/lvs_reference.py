@@ -2,13 +2,14 @@ import argparse
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["lynx_core", "power_stage", "replica", "error_amp", "vg_clamp"]
+SOURCES = ["lynx_core", "power_stage", "replica", "error_amp", "load_copy", "vg_clamp"]
 
 
 def cards(text):
     """Join continuation lines and drop comments."""
     joined = []
     for line in text.splitlines():
+        line = line.split(" $ ")[0].rstrip()
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         elif line.strip() and not line.lstrip().startswith("*"):

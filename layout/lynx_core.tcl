@@ -92,7 +92,7 @@ proc body {model} {
 # Drains (even stripes) rise on metal2 to a bar above the device centre, sources
 # fall to a bar below it; both bars sit over the device, so no finger width limits them.
 proc mos_spec {model w l nf} {
-    set wf [expr {$w / $nf}]
+    set wf [expr {double($w) / $nf}]
     set mixed [expr {$nf > 1 && $l < 0.26}]
     set params [list w $wf l $l nf $nf guard 1 topc 1 botc $mixed]
     set def [devcell sky130_fd_pr__$model $params]
@@ -375,6 +375,7 @@ proc read_spice {path} {
     set text [string map {"\n+" " "} [read $f]]
     close $f
     foreach line [split $text \n] {
+        regsub {\s\$\s.*} $line {} line
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
@@ -419,7 +420,7 @@ proc flatten {cell prefix map} {
     }
 }
 
-foreach name {lynx_core power_stage replica error_amp vg_clamp} {
+foreach name {lynx_core power_stage replica error_amp load_copy vg_clamp} {
     read_spice [file join $root circuits $name.spice]
 }
 set top_ports [lindex $cells(lynx_core) 0]
@@ -536,38 +537,52 @@ if {"servo" in $blocks} {
 }
 
 # ERROR AMPLIFIER
-# One low row, so the high-impedance nodes V1, V1B and ND stay in one channel with short
-# drops and need no trunk. The capacitors sit in their own row below, because their
-# height made every drop in a shared row about 30 um long and doubled the wiring on V1.
-# Each input device is split into two single-finger halves in ABBA order, so each pair
-# shares one centroid.
+# One low row holds the pairs and the folded cascode, so the folding and mirror nodes
+# (FA, FB, NA) stay in one channel with short drops and need no trunk. The capacitors
+# sit in their own row below, because their height made every drop in a shared row
+# about 30 um long. Each input device is split into two halves in ABBA order, so each
+# pair shares one centroid.
 if {"amp" in $blocks} {
-    foreach path {xamp/xm7 xamp/xm8 xamp/xm9 xamp/xm10} {
-        lassign [split_device $path] a($path) b($path)
+    foreach path {xamp/xfb xamp/xrf1 xamp/xhp xamp/xrf2} {
+        lassign [halves $path] a($path) b($path)
     }
     set specs [list [dev xamp/xrhp]]
-    foreach path {xamp/xnb xamp/xnt2 xamp/xnt1} {lappend specs [dev $path]}
-    lappend specs $a(xamp/xm9) $a(xamp/xm10) $b(xamp/xm10) $b(xamp/xm9)
-    lappend specs $a(xamp/xm7) $a(xamp/xm8) $b(xamp/xm8) $b(xamp/xm7)
-    foreach path {xamp/xm11 xamp/xm13 xamp/xm12 xamp/xm14 xamp/xm15 xamp/xm16} {
+    lappend specs $a(xamp/xhp) $a(xamp/xrf2) $b(xamp/xrf2) $b(xamp/xhp)
+    lappend specs $a(xamp/xfb) $a(xamp/xrf1) $b(xamp/xrf1) $b(xamp/xfb)
+    foreach path {xamp/xka xamp/xkb xamp/xsa xamp/xca xamp/xsb xamp/xcb xamp/xmca xamp/xmcb
+            xamp/xma xamp/xmb} {
         lappend specs [dev $path]
     }
     row $specs
 }
 
-# VG CLAMP
-if {"clamp" in $blocks} {
+# A PMOS row and an NMOS row for the devices of a block not placed yet
+proc typerows {pattern} {
+    global devices placed
     set pfets {}
     set nfets {}
-    foreach path [lsort [array names devices xclamp/*]] {
-        if {[string match *pfet* [lindex $devices($path) 0]]} {
+    foreach path [lsort [array names devices $pattern]] {
+        if {[lsearch -exact $placed $path] >= 0} continue
+        set model [lindex $devices($path) 0]
+        if {[string match *pfet* $model]} {
             lappend pfets $path
-        } else {
+        } elseif {[string match *nfet* $model]} {
             lappend nfets $path
         }
     }
-    devrow $pfets
-    devrow $nfets
+    if {$pfets ne {}} {devrow $pfets}
+    if {$nfets ne {}} {devrow $nfets}
+}
+
+# AMPLIFIER BIAS AND LOAD COPY
+if {"amp" in $blocks} {
+    typerows xamp/*
+    typerows xcopy/*
+}
+
+# VG CLAMP
+if {"clamp" in $blocks} {
+    typerows xclamp/*
 }
 
 # CAPACITORS

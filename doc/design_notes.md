@@ -430,3 +430,96 @@ We reran the light step's first 3 us in ngspice with the extracted capacitors re
 ### Planted layout fault
 
 `tests/faults/input_pair_gates_crossed.patch` gives the second halves of the VFB pair each other's gate track. `signoff run signoff/lynx_core.toml` reports it caught by LVS, with the layout's VFB and VREF each on one more lvt gate than the schematic's.
+
+## Load-scaled amplifier
+
+The four earlier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB. Runs in which only the amplifier was replaced by a behavioural transconductor (gm into VG from each input of 0.3 mS + 0.12 mS per mA of load, 10 MOhm, one pole at 300 MHz, the FLOOR flag's sink at 7.5 um) gave -29.0 dB and 49.6 degrees at worst (plan, second revision). The amplifier is built to that budget. We first reran the stand-in on this tree at ff_hot and got the budget back (-29.08 dB at 0.5 mA, code 0, and 49.63 degrees at 10 mA, 50 pF), so the scratch setup was sound before any transistor was judged.
+
+### Circuit
+
+- Two matched NMOS pairs (VFB and VHP, each against VREF, w = 34 um, l = 0.35 um) share their drains and fold into long standard PMOS sources (w = 50 um, l = 1 um). PMOS cascodes drive VG, and a cascoded NMOS mirror closes the other side. NMOS cascodes with their gates at VDD sit on the pairs' drains and hide the pairs' capacitance from the folding nodes.
+- The tails are 18 units of IBIAS and 70 units of NL, a fifth of the load copy's current mirrored into a low-density diode. The pairs' gm per unit of current falls as the load rises, hence the large load share. A source reference with a copy of the output cascode holds the cascode branches at 17 base units at any load.
+- The 5 pF compensation to VDD and the VINT high-pass (5 pF, 16 kOhm) are the first cut's.
+
+A mirror-loaded first sizing could not reach 3 mV of offset with fast inner nodes. At 8 uA an LVT diode load needs about 4 um of length for 1.5 mV, which puts its pole near 8 MHz (by analysis, not simulated). Folding moves the matching duty to the long PMOS sources, and the folding, pair and mirror nodes then sit between 0.9 and 1.2 GHz at ss_cold. The cascode branch current is the difference of two mirrors, and it fell to a few microamps at ss_cold until the source reference got its cascode copy and every copy used equal fingers.
+
+Plain ngspice runs must set `ngbehavior=hsa`, as `signoff sim` does. Without it, the kit's nf is handled differently, and the amplifier's supply current read 13 % high, its gm 15 % high and its offset sigma 2.7 mV against 1.0 mV on the same samples. An nf = 2 copy of M0 in the load copy was off by 25 %.
+
+### The amplifier alone
+
+`benches/error_amp.sp` holds the amplifier with the bias block, and feeds the load copy's output diode with the pass current over 100 that it carries at each load. Figures are schematic, from `signoff sim signoff/lynx_rail.toml error_amp --corner C`; the offset comes from the same bench with `--samples 10` at tt, run with two seeds (1 and 7) and pooled.
+
+| Figure | Load | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|---|
+| gm into VG from VFB (VHP the same to 4 digits) | 0.5 mA | 352 uS | 296 uS | 412 uS | 360 uS |
+| | 2 mA | 584 uS | 518 uS | 638 uS | 540 uS |
+| | 5 mA | 969 uS | 904 uS | 1003 uS | 900 uS |
+| | 10 mA | 1482 uS | 1395 uS | 1486 uS | 1500 uS |
+| Excess phase at 80 MHz | 0.5 to 10 mA | 7.2 to 10.8 deg | 9.6 to 13.7 deg | 6.2 to 8.8 deg | 15 deg (one pole at 300 MHz) |
+| DC gain, VFB to VG, VG at VDD/2 | 0.5 to 10 mA | 62.9 to 69.3 dB | 61.6 to 69.3 dB | 62.4 to 66.2 dB | 72 dB (10 MOhm) |
+| Supply current | 0.5 mA | 127.8 uA | 92 uA | 180 uA | |
+| | 10 mA | 499 uA | 421 uA | 588 uA | |
+| Current into and out of VG, VFB 200 mV off | 0.5 mA | 32 and 31 uA | 24 and 23 uA | 42 and 41 uA | |
+| | 10 mA | 52 and 56 uA | 31 and 34 uA | 82 and 86 uA | |
+| Offset at VFB, 1 sigma | 0.5 to 10 mA | 1.9 to 2.3 mV (20 samples) | | | 3 mV |
+
+The gm stays within -18 % (ss_cold, 0.5 mA) and +18 % (ff_hot, 2 mA) of the budget. At the top of VG's swing the gain falls: at ff_hot and 0.5 mA it is 46.0 dB at VDD - 0.50 V, where the regulator puts VG at code 0, and 38.9 dB at VDD - 0.45 V, because the sources' and cascodes' saturation voltages (0.22 and 0.14 V) use up the headroom. The window bench still finds 17 to 18 mV of margin on each side there.
+
+### In the regulator
+
+The figures are schematic, from `signoff sim signoff/lynx_rail.toml psr_frozen --corner C --at iload=0.5m,2m,5m,10m --at cload=500p --samples 0` and `loop_gain` at its locked loads, with the load copy in the core.
+
+| Corner | Worst frozen PSR at 1 MHz, 0.5 to 10 mA | Budget | Worst phase margin, 50 pF to 2 nF | Budget |
+|---|---|---|---|---|
+| tt | -33.2 dB (0.5 mA, code 0) | | 55.2 deg (2 mA, 50 pF) | |
+| ss_cold | -31.3 dB (5 mA, codes 3 to 6) | -30.3 dB or better | 53.1 deg (2 mA, 50 pF) | |
+| ff_hot | -31.9 dB (0.5 mA, code 0) | -29.0 dB (0.5 mA, code 0) | 56.6 deg (10 mA, 50 pF) | 49.6 deg (10 mA, 50 pF) |
+
+The transistors do better than the stand-in. By analysis, not measured, the stand-in's single pole at 300 MHz carries more excess phase near the crossover than the folded cascode does (7 to 14 degrees at 80 MHz against 15). The frozen PSR at 10 MHz reaches only -15.4 dB at ss_cold and 10 mA (the stretch row asks for -20 dB).
+
+## Load copy
+
+The amplifier's bias follows the pass current through `load_copy`, whose output diode (nfet_01v8, w = 10 um, l = 1 um) carries the pass current over 100. Its bench (`benches/load_copy.sp`) compares that diode's current with the sum of M0 and every segment's M1 and M2, read from the kit's inner devices, at every in-range frozen code.
+
+A 0.5 um copy of each segment's M1 ran 8 to 60 % high over M0's range, because the kit's narrow device does not track M1's 2 um fingers. We therefore copy M0 in its own 2 um fingers and split that current into shares of M0/800, one for each segment's M1, under a cascode whose gate is set by fingers hung from VOUT at the same current density. That holds the copy's drain at VOUT at any current, where 10 mV moves a short copy's current by about 2 %. The sixteen segment shares come from two switched M0 copies, for D1 to D8 and D9 to D16, which run into VOUT while their half of the code is idle, so light loads pay for no shares. The halves are switched on by D1 and D9, which relies on the shifter's thermometer code. The M2 copies (w = 0.5 um, l = 0.64 um, M2 over 80) share a second self-biased cascode. Without a trickle current at code 0 that cascode's gate drifted, and a first segment's copy took 35 ns to settle at ss_cold.
+
+`signoff sim signoff/lynx_rail.toml load_copy --corner C --samples 0` gives a worst error of +0.72 % at tt (0.5 mA), -2.23 % at ss_cold (0.5 mA) and +3.19 % at ff_hot (0.5 mA), against the project row's 10 % (schematic). In a scratch deck with VOUT held at 1.35 V, every step of VG or of a D settles to 2 % within 16 ns (schematic). At 0.5 mA and tt the block costs 5.2 uA beside its own diode current, and at 10 mA 66 to 81 uA, most of it the triode cascode's gate reference. It loads VG with 13.9 fF, 1.1 % of the power stage's gate. Mismatch has not been run on this block.
+
+## FLOOR raised, and a separate BOTTOM flag
+
+The FLOOR flag tripped at 0.16 to 0.36 mA of M0. At a high code that let M0 settle where every M1 follows it down and the plant's gain collapses, which cost the budget runs 10 dB at ss_cold and 2 mA (design review, D2). The same flag also let HIGH remove a segment through the reversal hold-off right after an add (X4). We split it in two:
+
+- FLOOR, the remove request, compares a 1:200 M0 copy under a cascode sized for 6 uA with a 6 um sink, and D1 gates it off at code 0, where there is nothing to remove.
+- BOTTOM is the old 1.5 um flag. Only HIGH with BOTTOM overrides the hold-off of a removal.
+
+The plan's 7.5 um sink tripped at 1.22, 1.60 and 2.23 mA (ss_cold, tt, ff_hot) in scratch decks, which left about -0.1 mA of remove margin at ff_hot, so the sink is 6 um. `signoff sim signoff/lynx_rail.toml remove_budget --corner C` reads M0's own current at each trip (schematic):
+
+| Corner | FLOOR trip, code 1 | BOTTOM trip, code 0 | Ceiling | Segment | Ceiling less segment less 1.125 x FLOOR |
+|---|---|---|---|---|---|
+| ss_cold | 0.943 mA | 0.175 mA | 2.728 mA | 0.900 mA | 0.767 mA |
+| tt | 1.229 mA | 0.247 mA | 3.575 mA | 1.600 mA | 0.593 mA |
+| ff_hot | 1.750 mA | 0.377 mA | 4.973 mA | 2.567 mA | 0.437 mA |
+
+Because FLOOR never rises at code 0, code 0 is in range in every frozen-code bench whenever CEIL is low.
+
+## Transients with the new amplifier
+
+The load step was left to the next revision, and every transient row was rerun on these netlists. The figures are schematic, from `signoff sim signoff/lynx_rail.toml BENCH --corner C --samples 0`.
+
+| Row | tt | ss_cold | ff_hot | First cut, worst |
+|---|---|---|---|---|
+| `load_step_vout_min` | 1.045 V | 1.278 V | 1.098 V | 1.014 V (tt) |
+| `load_return_vout_min` | 1.198 V | 1.062 V | 1.179 V | 1.162 V (ss_cold) |
+| `light_step_vout_max` (500 pF, `regulation`) | 1.425 V | 1.393 V | 1.415 V | 1.435 V (ff_hot) |
+| `light_step_vout_max_50p` | 1.484 V | 1.410 V | 1.690 V | 1.712 V (ff_hot) |
+| `powerup_vout_max` | 1.559 V | 1.461 V | 1.614 V | 1.747 V (ff_hot) |
+| `code_still` span | 2 | 2 | 1 | 2 |
+| `function_corners` | 1.351 to 1.363 V | 1.340 to 1.353 V | 1.352 to 1.375 V | 1.392 V (ff_hot) |
+| `vout_mean` | 1.352 to 1.363 V | 1.351 to 1.353 V | 1.352 to 1.358 V | 1.377 V (ff_hot) |
+| `quiescent_current` | 294.2 uA | | | 191.8 uA |
+
+The DC gain brought the analog point inside the window at ff_hot, so `function_corners` and `window_flags_settled` are now met. The stronger VHP path did not break the 500 pF light step. The load step and its return still miss, as the plan foresaw for a VINT path this strong (design review, T0 to T8).
+
+### Release to light load
+
+The `load_step` bench now goes on after the return: it holds 10 mA for 1 us, releases to 0.5 mA in 100 ns and holds 0.5 mA for 8 us, and the project rows look at the last 4 us. At tt the code span there is 1 and VOUT runs from 1.312 to 1.405 V, at ss_cold the span is 2 (1.287 to 1.395 V) and at ff_hot 1 (1.326 to 1.451 V), so the code is still toggling 4 us after the release. On the first cut at tt (the same bench) the code had settled at 0 by 7.99 us and VOUT stayed within 1.366 to 1.367 V over the window, after toggling between 0 and 1 for about 2.5 us. As a guess, not measured, the toggling is the VINT servo settling after the release, seen through the now stronger VHP path. The extended bench costs about 1,050 s of CPU a corner.
