@@ -94,7 +94,8 @@ Second review
 
 These cases came from reading the plan, with nothing simulated. S1, S2 and S5 were then
 run on the schematic as rows of the project's own configuration, and S3 on the shifter
-alone. S4 was covered later by the frozen-code PSR at every in-range code, and the plan's 0.8 mA option of S5 was never built.
+alone. S4 was covered later by the frozen-code PSR at every in-range code, and the plan's
+0.8 mA option of S5 was built after the fourth review (X1).
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +119,9 @@ alone. S4 was covered later by the frozen-code PSR at every in-range code, and t
      - At ff_hot and light load a small fast step trips LOW, one segment adds more
        than the load, and HIGH is ignored during the hold-off, so VOUT heads for VDD.
      - VOUT far above its window
-     - HIGH together with FLOOR overrides the hold-off in the shifter, and a window
-       request wins over the opposite clamp flag.
+     - HIGH together with the floor flag overrides the hold-off in the shifter, and a
+       window request wins over the opposite clamp flag. Since the fourth review the
+       override takes BOTTOM, the flag at the floor clamp (X4).
      - shifter co-simulation test (pytest); project row ``light_step_vout_max``
        (``regulation`` steps 0.5 to 1 mA in 10 ns at every corner)
    * - S3
@@ -140,10 +142,10 @@ alone. S4 was covered later by the frozen-code PSR at every in-range code, and t
      - Raising the remove request to 0.8 mA of M0 makes the code toggle at ff_hot
        when the ceiling less one segment falls under it.
      - endless code toggling
-     - The design never took the 0.8 mA option: the remove request is the floor flag
-       near 0.3 mA.
-     - project row ``remove_budget``: the ceiling trip less one segment less the floor
-       trip, from DC sweeps at every corner
+     - The first cut kept the remove request at the floor flag near 0.3 mA. The fourth
+       review raised it for codes of 1 and above (X1), with the budget below.
+     - project row ``remove_budget``: the ceiling trip less one segment less 1.125 times
+       the FLOOR trip, at least 0.3 mA, from DC sweeps at every corner
 
 Third review
 ------------
@@ -269,3 +271,115 @@ with its figure.
        exactly the drawn core, with the amplifier inside and the bias and divider in
        ``lynx_rail``.
      - ``tests/test_ngspice_run.py`` (pytest)
+
+Fourth review
+-------------
+
+The landed circuit was measured with the amplifier alone replaced by a behavioural
+transconductor in a scratch copy (D1 to D4), the second revision of the plan was read
+against the specification (X1 to X5), and the house and CI were read (H1 to H3, C1).
+The amplifier, its load copy, the split floor flags and the house repairs below answer
+them. Figures are schematic unless marked, from ``signoff sim`` of the bench named, and
+the design notes ("Load-scaled amplifier" and the sections after it) hold the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Frozen PSR at 1 MHz and 10 mA is -1.9 dB with the first cut's 79 uS into VG. A
+       stand-in of 0.3 mS + 0.12 mS per mA, 10 MOhm and one 300 MHz pole gives -29.0 dB
+       at worst.
+     - breaks the PSR rows
+     - Folded-cascode amplifier whose tails follow the load copy: gm within -18 and +18 %
+       of the stand-in's from 0.5 to 10 mA, at most 13.7 degrees of excess phase at
+       80 MHz. Worst frozen PSR -31.3 dB (ss_cold, 5 mA), loop running -31.3 dB.
+     - ``psr`` and ``psr_frozen`` rows; project rows ``amplifier_dc_gain`` and
+       ``amplifier_excess_phase`` (``error_amp``)
+   * - D2
+     - With M0 near a 0.24 mA flag at a high code every M1 follows it down, and the
+       stand-in still gives -19.1 dB at ss_cold and 2 mA.
+     - breaks the frozen PSR between the rows' loads
+     - FLOOR raised for codes of 1 and above (X1).
+     - ``psr_frozen`` at 0.5, 2, 5 and 10 mA (design notes); ``remove_budget``
+   * - D3
+     - Without the replica's M0 copy the margin at code 0 falls to 2 to 11 degrees.
+     - would break the margin
+     - M4.0 stays (renamed xm4_0, H3).
+     - ``loop_gain``
+   * - D4
+     - A high-pass of 0.5 pF and 160 kOhm, as a follower would need, loses 2 to 19
+       degrees.
+     - would break the margin
+     - The first cut's high-pass (5 pF, 16 kOhm) stays, with no follower.
+     - ``loop_gain``
+   * - X1
+     - A bias-referenced flag spreads about two to one over the corners, so a flag sized
+       for 0.8 mA at tt trips near 0.43 mA at ss_cold.
+     - thin PSR margin at ss_cold
+     - FLOOR is a 1:200 M0 copy against a 6 um sink, gated off at code 0 by D1: 0.94,
+       1.23 and 1.75 mA at ss_cold, tt and ff_hot, and a remove margin of 0.44 mA at
+       worst (ff_hot). The plan's 7.5 um sink left about -0.1 mA at ff_hot.
+     - project row ``remove_budget`` (at least 0.3 mA)
+   * - X2
+     - The stand-in's 49.6 degrees leave nothing for the amplifier's own poles or the
+       drawn VINT.
+     - breaks the margin on the drawn core
+     - The folded cascode keeps its inner nodes near 1 GHz; 53.1 degrees at worst on
+       the schematic. The drawn core, with the new blocks placed by the old script,
+       gives 30.6 degrees (extracted, ff_hot, 50 pF, 10 mA), so the core must be drawn
+       again.
+     - ``loop_gain`` in both configurations; the extracted miss stands in
+       ``signoff/pending``
+   * - X3
+     - A bias copied from the servo's sink is zero at light load and lags a release by
+       microseconds.
+     - breaks the margin after a release
+     - ``load_copy``: a VG-gated M0 copy split into M1 shares and D-gated M2 copies
+       under self-biased cascodes held at VOUT, within -2.2 to +3.2 % of the pass
+       current over 100, settling within 16 ns.
+     - project row ``load_copy_error``; project rows ``release_code_still``,
+       ``release_vout_min`` and ``release_vout_max`` (``load_step``), missed and listed
+   * - X4
+     - HIGH with a raised FLOOR would open the reversal hold-off while M0 still has
+       0.6 mA to give.
+     - breaks load_step
+     - A separate BOTTOM flag at the 0.2 mA floor clamp takes the override.
+     - shifter co-simulation tests (pytest)
+   * - X5
+     - The amplifier's output legs at 0.5 mA risk the quiescent row.
+     - breaks quiescent_current
+     - 127.8 uA at 0.5 mA (tt), and the regulator draws 294.2 uA.
+     - project row ``amplifier_current``; ``quiescent``
+   * - H1
+     - The frozen-code setup is copied into five benches.
+     - house
+     - ``benches/frozen_core.inc`` holds the netlist part, and ``frozen_codes.inc`` and
+       ``frozen_codes_end.inc`` open and close the loop over codes around each bench's
+       own measurement. Every figure at tt came out the same before and after, except
+       the comparator levels that ``window_margin`` samples, which moved in the third
+       digit and are only compared with half the supply.
+     - every frozen-code bench
+   * - H2
+     - ``{name}`` meant text filled by Python in the templates and an ngspice parameter
+       in the decks.
+     - house
+     - The templates take ``@name@``, named in each template's header comment.
+     - ``tests/test_psr_bench.py``, ``tests/test_lynx_trim.py`` (pytest)
+   * - H3
+     - Two devices named xm4 in the replica.
+     - house
+     - The M0 copy is xm4_0.
+     - ``make layout``
+   * - C1
+     - CI took 309 CPU minutes at its worst.
+     - misses the CI time target
+     - Not met. The new blocks made each whole-circuit transient slower (``function``
+       about 1,040 s of CPU a corner) and the release case lengthened ``load_step``;
+       the figure stands in ``signoff/pending`` (cpu_budget).
+     - CI wall and CPU time

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_run import kit_library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["power_stage", "replica", "error_amp", "vg_clamp", "divider", "window_comparator",
-              "bias", "clock_buffer"]
+LEAF_CELLS = ["power_stage", "replica", "error_amp", "load_copy", "vg_clamp", "divider",
+              "window_comparator", "bias", "clock_buffer"]
 SEGMENTS = 16
 
 
@@ -73,6 +73,9 @@ def main():
     raw = args.workdir / "function_tt.raw"
     deck = args.workdir / "function_tt.sp"
     deck.write_text(build_deck(raw))
+    # The kit's nf needs ngspice's HSPICE compatibility, which the sign-off sets too; without
+    # it an nf = 2 copy of M0 came out 25 % off.
+    (args.workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=args.workdir, capture_output=True, text=True)
     (args.workdir / "function_tt.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not raw.is_file():

@@ -471,9 +471,9 @@ The figures are schematic, from `signoff sim signoff/lynx_rail.toml psr_frozen -
 
 | Corner | Worst frozen PSR at 1 MHz, 0.5 to 10 mA | Budget | Worst phase margin, 50 pF to 2 nF | Budget |
 |---|---|---|---|---|
-| tt | -33.2 dB (0.5 mA, code 0) | | 55.2 deg (2 mA, 50 pF) | |
+| tt | -33.2 dB (0.5 mA, code 0) | | 54.8 deg (2 mA, 50 pF) | |
 | ss_cold | -31.3 dB (5 mA, codes 3 to 6) | -30.3 dB or better | 53.1 deg (2 mA, 50 pF) | |
-| ff_hot | -31.9 dB (0.5 mA, code 0) | -29.0 dB (0.5 mA, code 0) | 56.6 deg (10 mA, 50 pF) | 49.6 deg (10 mA, 50 pF) |
+| ff_hot | -31.9 dB (0.5 mA, code 0) | -29.0 dB (0.5 mA, code 0) | 56.5 deg (10 mA, 50 pF) | 49.6 deg (10 mA, 50 pF) |
 
 The transistors do better than the stand-in. By analysis, not measured, the stand-in's single pole at 300 MHz carries more excess phase near the crossover than the folded cascode does (7 to 14 degrees at 80 MHz against 15). The frozen PSR at 10 MHz reaches only -15.4 dB at ss_cold and 10 mA (the stretch row asks for -20 dB).
 
@@ -492,13 +492,13 @@ The FLOOR flag tripped at 0.16 to 0.36 mA of M0. At a high code that let M0 sett
 - FLOOR, the remove request, compares a 1:200 M0 copy under a cascode sized for 6 uA with a 6 um sink, and D1 gates it off at code 0, where there is nothing to remove.
 - BOTTOM is the old 1.5 um flag. Only HIGH with BOTTOM overrides the hold-off of a removal.
 
-The plan's 7.5 um sink tripped at 1.22, 1.60 and 2.23 mA (ss_cold, tt, ff_hot) in scratch decks, which left about -0.1 mA of remove margin at ff_hot, so the sink is 6 um. `signoff sim signoff/lynx_rail.toml remove_budget --corner C` reads M0's own current at each trip (schematic):
+The plan's 7.5 um sink tripped at 1.22, 1.60 and 2.23 mA (ss_cold, tt, ff_hot) in scratch decks, which left about -0.1 mA of remove margin at ff_hot, so the sink is 6 um. `signoff sim signoff/lynx_rail.toml remove_budget --corner C --samples 0` reads M0's own current at each trip, on the core with its load copy (schematic):
 
 | Corner | FLOOR trip, code 1 | BOTTOM trip, code 0 | Ceiling | Segment | Ceiling less segment less 1.125 x FLOOR |
 |---|---|---|---|---|---|
-| ss_cold | 0.943 mA | 0.175 mA | 2.728 mA | 0.900 mA | 0.767 mA |
-| tt | 1.229 mA | 0.247 mA | 3.575 mA | 1.600 mA | 0.593 mA |
-| ff_hot | 1.750 mA | 0.377 mA | 4.973 mA | 2.567 mA | 0.437 mA |
+| ss_cold | 0.918 mA | 0.172 mA | 2.778 mA | 0.850 mA | 0.895 mA |
+| tt | 1.248 mA | 0.252 mA | 3.625 mA | 1.557 mA | 0.664 mA |
+| ff_hot | 1.754 mA | 0.376 mA | 5.026 mA | 2.596 mA | 0.458 mA |
 
 Because FLOOR never rises at code 0, code 0 is in range in every frozen-code bench whenever CEIL is low.
 
@@ -523,3 +523,17 @@ The DC gain brought the analog point inside the window at ff_hot, so `function_c
 ### Release to light load
 
 The `load_step` bench now goes on after the return: it holds 10 mA for 1 us, releases to 0.5 mA in 100 ns and holds 0.5 mA for 8 us, and the project rows look at the last 4 us. At tt the code span there is 1 and VOUT runs from 1.312 to 1.405 V, at ss_cold the span is 2 (1.287 to 1.395 V) and at ff_hot 1 (1.326 to 1.451 V), so the code is still toggling 4 us after the release. On the first cut at tt (the same bench) the code had settled at 0 by 7.99 us and VOUT stayed within 1.366 to 1.367 V over the window, after toggling between 0 and 1 for about 2.5 us. As a guess, not measured, the toggling is the VINT servo settling after the release, seen through the now stronger VHP path. The extended bench costs about 1,050 s of CPU a corner.
+
+## Drawn core with the new amplifier
+
+`layout/lynx_core.tcl` was not redrawn for the new blocks. The amplifier's pairs and folded cascode take the old amplifier's row, with each input device split into two halves in ABBA order, and the amplifier's bias devices and the load copy go into a PMOS row and an NMOS row each. Two faults in the script came to light: a device whose width does not divide evenly by its fingers was drawn with integer finger widths (W = 16 for W = 20 in 8 fingers), and an inline `$` comment in a netlist would have been read as nodes. Both are mended. `signoff run signoff/lynx_core.toml --only drc,lvs` passes both, and the core measures 508,900 um2 (about 693 x 734 um).
+
+The extracted figures come from `signoff sim signoff/lynx_core.toml BENCH --corner tt,ss_cold,ff_hot` on the merged extraction. The frozen PSR at 1 MHz is met, at -32.1 dB at worst (ff_hot, 0.5 mA) against -31.9 dB on the schematic, and the 10 MHz stretch figure is -14.0 dB (ss_cold, 10 mA). The phase margin is not met:
+
+| Corner | 50 pF, 0.5 mA | 50 pF, 10 mA | 2 nF, 0.5 mA | 2 nF, 10 mA |
+|---|---|---|---|---|
+| tt | 42.3 deg | 34.2 deg | 58.4 deg | 49.7 deg |
+| ss_cold | 40.0 deg | 38.9 deg | 56.0 deg | 52.6 deg |
+| ff_hot | 45.4 deg | 30.6 deg | 63.2 deg | 45.6 deg |
+
+We reran the worst point's deck (ff_hot, 50 pF, 10 mA, worst code 30.6 degrees, next code 37.0) with the extracted capacitors removed group by group. With none of them the margin is 61.8 degrees, the schematic's without estimates. Removing those on VINT (747 fF, against 711 fF on the first drawing and the plan's 0.3 pF) gives 43.5 degrees, those on every amplifier node 38.7, on the folding and mirror nodes alone 36.4, on VHP alone 33.5, and on the amplifier's bias nodes 32.3. Removing the load copy's wiring changes nothing (30.9), and removing VG's wiring costs 2.5 degrees. No single group brings the margin back, so the core must be drawn again with VINT short and the amplifier beside the replica. The enhancer margin row of the drawn core stands in `signoff/pending` until then.
