@@ -59,7 +59,7 @@ The figures below are schematic unless marked extracted, from `signoff sim signo
 | Whole circuit from power-up, settled VOUT at 0.5, 5, 10 mA, tt | 1.31 to 1.39 V | 1.351 to 1.363 V | `function`, tt 5 mA | met |
 | Same at every corner | 1.31 to 1.39 V | 1.340 to 1.375 V | `function`, ff_hot 0.5 mA | met |
 | Phase margin, 50 pF to 2 nF, 0.5 to 10 mA, every in-range code | at least 45 deg | 53.1 deg | `loop_gain`, ss_cold 50 pF 2 mA | met |
-| Phase margin over 10 mismatch samples (project row) | at least 45 deg | @LGMM@ | `loop_gain`, tt | @LGMMS@ |
+| Phase margin over 10 mismatch samples (project row) | at least 45 deg | 54.7 deg | `loop_gain`, tt 50 pF 10 mA | met |
 | PSR at 1 MHz, loop running | at most -25 dB | -36.8 to -31.3 dB | `psr`, ss_cold 0.5 mA | met |
 | PSR at 1 MHz, code frozen, worst in-range code | at most -25 dB | -36.7 to -31.4 dB | `psr`, ss_cold 0.5 mA | met |
 | Same at 2 and 5 mA as well (design notes) | | -31.3 dB at worst | `psr_frozen`, ss_cold 5 mA | |
@@ -80,9 +80,9 @@ The figures below are schematic unless marked extracted, from `signoff sim signo
 | Load copy against the pass current over 100 (project row) | within 10 % | -2.2 to +3.2 % | `load_copy`, ff_hot 0.5 mA | met |
 | VINT less VOUT at 10 mA (project row) | within 40 mV | -27.9 mV | `loop_gain`, ff_hot | met |
 | VINT less VOUT at 0.5, 5, 10 mA, every in-range code (project row) | within 10 mV | -246.7 mV | `replica_dc`, ff_hot 0.5 mA | missed |
-| Same over 10 mismatch samples (project row) | within 10 mV | @RDCMM@ | `replica_dc`, tt 0.5 mA | missed |
+| Same over 10 mismatch samples (project row) | within 10 mV | -248.0 mV | `replica_dc`, tt 0.5 mA | missed |
 | Comparator cycles asserted at the frozen settled point (project row) | 0 | 0 | `window_margin`, every corner | met |
-| Same over 10 mismatch samples (project row) | 0 | @WMMM@ | `window_margin`, tt | @WMMMS@ |
+| Same over 10 mismatch samples (project row) | 0 | 0 | `window_margin`, tt, 30 sample runs | met |
 | Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.425 V | `regulation`, tt | met |
 | Same at 50 pF (project row) | at most 1.45 V | 1.690 V | `light_step`, ff_hot | missed (met at ss_cold, 1.410 V) |
 | Maximum VOUT from power-up until the first load has settled (project row) | at most 1.45 V | 1.461 to 1.614 V | `function`, ff_hot | missed |

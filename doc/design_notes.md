@@ -520,6 +520,8 @@ The load step was left to the next revision, and every transient row was rerun o
 
 The DC gain brought the analog point inside the window at ff_hot, so `function_corners` and `window_flags_settled` are now met. The stronger VHP path did not break the 500 pF light step. The load step and its return still miss, as the plan foresaw for a VINT path this strong (design review, T0 to T8).
 
+The plot of the function bench at tt (`scripts/plot_function.py`, the same deck run alone in ngspice with VOUT and the code written out, doc/function_tt.png) shows where the code moves. At 0.5 mA it toggles between 0 and 1 about every 0.27 us for the whole load, with VOUT between about 1.32 and 1.41 V, so each added segment lifts VOUT past VHI and each removal lets it fall past VLO. At the 5 mA step VOUT falls below 1.0 V for about 0.1 us before the code climbs to 4 and 5 and settles at 2. At the 10 mA step it dips to about 1.29 V and the code settles at 6. Why the 0.5 mA load cannot settle at code 0 on these netlists is not measured yet.
+
 ### Release to light load
 
 The `load_step` bench now goes on after the return: it holds 10 mA for 1 us, releases to 0.5 mA in 100 ns and holds 0.5 mA for 8 us, and the project rows look at the last 4 us. At tt the code span there is 1 and VOUT runs from 1.312 to 1.405 V, at ss_cold the span is 2 (1.287 to 1.395 V) and at ff_hot 1 (1.326 to 1.451 V), so the code is still toggling 4 us after the release. On the first cut at tt (the same bench) the code had settled at 0 by 7.99 us and VOUT stayed within 1.366 to 1.367 V over the window, after toggling between 0 and 1 for about 2.5 us. As a guess, not measured, the toggling is the VINT servo settling after the release, seen through the now stronger VHP path. The extended bench costs about 1,050 s of CPU a corner.
