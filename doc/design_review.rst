@@ -380,6 +380,7 @@ the design notes ("Load-scaled amplifier" and the sections after it) hold the ta
      - CI took 309 CPU minutes at its worst.
      - misses the CI time target
      - Not met. The new blocks made each whole-circuit transient slower (``function``
-       about 1,040 s of CPU a corner) and the release case lengthened ``load_step``;
-       the figure stands in ``signoff/pending`` (cpu_budget).
+       about 1,040 s of CPU a corner) and the release case lengthened ``load_step``, so
+       a clean-clone CI run took 349 CPU minutes (48 min 31 s on 8 cores). The figure
+       stands in ``signoff/pending`` (cpu_budget).
      - CI wall and CPU time
