@@ -2,7 +2,14 @@
 * read: on the extracted core the full vectors of every code ran ngspice out of memory.
 .control
   else
-    echo "code $code out of range ceil $&ceil_level floor $&floor_level"
+    if $floor_code >= 0
+      echo "code $code out of range (not simulated, FLOOR was high at code $floor_code)"
+    else
+      echo "code $code out of range ceil $&ceil_level floor $&floor_level"
+      if floor_level > half and $code > 0
+        set floor_code = $code
+      end
+    end
   end
   destroy all
 end

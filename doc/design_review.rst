@@ -71,8 +71,10 @@ First review
      - A five-deep gate tree on the VFB tap puts a pole inside the crossover at
        ss_cold.
      - can break the phase margin at ss_cold
-     - One decoded level of transmission gates, and 0.4 pF from VOUT to VFB so the
-       tap follows VOUT by capacitive division above the string's corner.
+     - One decoded level of transmission gates at first. The divider now trims by series
+       groups at the string's ends, so VFB sits on a fixed node with no switch, and 0.4 pF
+       from VOUT to VFB makes the tap follow VOUT by capacitive division above the string's
+       corner.
      - ``loop_gain`` at ss_cold
    * - R9
      - Start-up settles from above, so a separate DC search finds another code than

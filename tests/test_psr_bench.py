@@ -177,6 +177,14 @@ def test_shared_loop_reports_a_skipped_code():
     assert results[8] is None and results[7] == (-22.6, -3.45)
 
 
+
+def test_shared_loop_reports_a_code_above_floor_without_simulating_it():
+    text = frozen_output({7: (-22.6, -3.45)}).replace(
+        "frozen code 9 out of range ceil 1.8 floor 7.49456E-07",
+        "code 9 out of range (not simulated, FLOOR was high at code 8)")
+    results = psr_bench.parse_frozen(text)
+    assert results[9] is None and results[7] == (-22.6, -3.45)
+
 # NGSPICE LOG
 def test_error_inside_control_fails(tmp_path):
     if shutil.which("ngspice") is None:

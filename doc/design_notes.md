@@ -16,7 +16,7 @@ The kit's `mult` parameter on a transistor or a MIM capacitor scales only the mi
 
 ## Whole-circuit transient speed
 
-The first whole-circuit run took 68 s of CPU for each microsecond at tt: 4,500 equations, 54 time points a clock cycle and the XSPICE bridges forcing a truncation tolerance of 1. KLU and an XSPICE truncation tolerance of 7 (`klu xtrtol=7` in the sign-off options) bring it to 37 s a microsecond. Most of the remaining time is device evaluation, and the divider's static decoder holds about half of the transistors.
+The first whole-circuit run took 68 s of CPU for each microsecond at tt: 4,500 equations, 54 time points a clock cycle and the XSPICE bridges forcing a truncation tolerance of 1. KLU and an XSPICE truncation tolerance of 7 (`klu xtrtol=7` in the sign-off options) bring it to 37 s a microsecond. Most of the remaining time is device evaluation. The divider's static decoder held about two thirds of the transistors until the divider was rebuilt without it (trim divider without a decoder).
 
 ## Control loops in benches
 
@@ -539,3 +539,22 @@ The extracted figures come from `signoff sim signoff/lynx_core.toml BENCH --corn
 | ff_hot | 45.4 deg | 30.6 deg | 63.2 deg | 45.6 deg |
 
 We reran the worst point's deck (ff_hot, 50 pF, 10 mA, worst code 30.6 degrees, next code 37.0) with the extracted capacitors removed group by group. With none of them the margin is 61.8 degrees, the schematic's without estimates. Removing those on VINT (747 fF, against 711 fF on the first drawing and the plan's 0.3 pF) gives 43.5 degrees, those on every amplifier node 38.7, on the folding and mirror nodes alone 36.4, on VHP alone 33.5, and on the amplifier's bias nodes 32.3. Removing the load copy's wiring changes nothing (30.9), and removing VG's wiring costs 2.5 degrees. No single group brings the margin back, so the core must be drawn again with VINT short and the amplifier beside the replica. The enhancer margin row of the drawn core stands in `signoff/pending` until then.
+
+## Trim divider without a decoder
+
+The first divider put VFB and the two window taps on one of 32 string nodes each, through a static 5-to-32 decoder and 96 tap switches: 418 transistors, about two thirds of the regulator's. A run of the function bench shortened to 5 us at tt (`signoff sim ... function --corner tt`, a scratch copy) took 260 s of CPU, and 92 s with an ideal divider in its place, so the static decoder cost more than the rest of the regulator. `option bypass=1` cut the same run by 18 %, but it gave wrong operating points in the frozen-code benches (every code reported in range at 0.5 mA), so it is not used.
+
+The divider now trims by series groups instead of taps. VFB, VHI and VLO sit on fixed nodes, and five binary groups (1 to 16 units) at each end of the string set how many units lie below and above them. A high bit puts its lower group into the string and bypasses its upper group, so VFB always has 254 + c units below it and 304 in all, the same rule as before. The divider holds 30 transistors, and no switch is in the path from the string to VFB.
+
+- With one bypass switch a group, the drop of the switches in use changed with the code. A DC run of the divider alone from an ideal 1.35 V (scratch deck, codes 0 to 31) gave a step of 0.26 units between codes 15 and 16 at ss_cold and an error of up to 0.33 units. Each group now sits either in series with one switch or behind its twin, so every bit has exactly one switch in the current path at each end, and the step fell to 0.06 units at its largest (ss_cold).
+- The upper switches (PMOS, w = 160 um) still moved the ratio by about 0.26 units at tt. The lower switches (NMOS, w = 3 um, about 230 ohm at tt) are sized so that their drop cancels that at VFB. The error is then within -0.16 to +0.10 units over the 32 codes at tt, -0.28 to 0.00 at ss_cold and -0.09 to +0.15 at ff_hot, against 0.0003 units for the old tap switches, and the trim tests' stand-in parts trim to the same codes as before. One unit is about 5 mV at VOUT.
+- With each upper switch's well on its own group end, the remove budget bench at ss_cold lost its operating point at 6.25 mA with a singular matrix at the switch's body node. The upper switches now share one well on VOUT, at most 31 units above any of them, and the bench converges at every corner.
+
+The same 5 us function run takes 108 s with the new divider. The frozen PSR at 1 MHz moved from -31.4 to -29.5 dB at its worst (ss_cold, 0.5 mA; `signoff sim ... psr --corner ss_cold`), -30.2 dB of that with the wells still on the group ends. Which of the switches' capacitances passes the extra ripple is not measured. The worst margin at ss_cold is 54.8 degrees (50 pF, 2 mA).
+
+## Shorter sign-off runs
+
+- The loop-running PSR bench started its ripple at 6 us. From the operating point the code settles within 1.5 us at 10 mA at every corner (the same deck with the code sampled every 0.5 us), so the ripple now starts at 3 us and the record ends at 6 us.
+- The shifter in that bench is held in reset for the first 100 ns. Without it, the first clock edge read the latches' arbitrary operating-point state: with the new divider, at tt and 0.5 mA, LOW was high at the first edge, a segment was added at 0.6 ns, and the code then toggled between 0 and 1 for the whole record, so no loop-running figure could be read.
+- M0's current falls as the code rises, so once FLOOR is high at a code above 0 every higher code is out of range. The frozen-code loop now reports those codes without an operating point, which cuts most of the operating points at light load, each about 1.5 s of CPU because every one needs gmin stepping.
+- The remove budget bench found each trip on a 50 uA sweep of 400 points in all. It now brackets each trip on a coarse sweep and reads it on a fine one, 25 uA for the ceiling and the floor and 5 uA for BOTTOM, in about 170 points.
