@@ -381,8 +381,11 @@ the design notes ("Load-scaled amplifier" and the sections after it) hold the ta
    * - C1
      - CI took 309 CPU minutes at its worst.
      - misses the CI time target
-     - Not met. The new blocks made each whole-circuit transient slower (``function``
-       about 1,040 s of CPU a corner) and the release case lengthened ``load_step``, so
-       a clean-clone CI run took 349 CPU minutes (48 min 31 s on 8 cores). The figure
-       stands in ``signoff/pending`` (cpu_budget).
+     - The new blocks first took CI to 349 CPU minutes. The divider's static decoder,
+       about two thirds of the transistors, gave way to series trim groups, the
+       frozen-code loop stops at the first code above FLOOR, the loop-running PSR starts
+       its ripple at 3 us and the remove budget reads its trips on coarse and fine
+       sweeps. The clean-clone CI run of cb42f73 took 187 CPU minutes (25 min 38 s on 8
+       cores). The 5-minute budget of each whole-circuit transient is still missed
+       (``signoff/pending``, cpu_budget).
      - CI wall and CPU time

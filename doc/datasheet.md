@@ -1,6 +1,6 @@
 # Lynx-rail datasheet (preliminary)
 
-Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, from `signoff sim` of the named bench of `signoff/lynx_rail.toml` at tt, ss_cold and ff_hot, unless it is marked extracted, in which case it comes from `signoff run signoff/lynx_core.toml` on the drawn core. The table of every row at every corner is in the README.
+Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from a 1.62 to 1.98 V input, with no external capacitor. Every figure below is from the schematic, from the named bench of `signoff/lynx_rail.toml` at tt, ss_cold and ff_hot in the clean-clone CI run of commit cb42f73, unless it is marked extracted, in which case it comes from `signoff/lynx_core.toml` on the drawn core in the same run. The table of every row at every corner is in the README.
 
 ## Operating conditions
 
@@ -17,21 +17,21 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 
 | Parameter | Condition | Best or min | Typ (tt) | Worst or max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage, settled | 0.5 to 10 mA, code kept from 1.8 V and 27 C | 1.351 | 1.352 to 1.363 | 1.363 | V | schematic, `regulation` |
-| Setpoint error before trim | code 16, 20 mismatch samples, tt | -5.3 | | +5.5 | mV | schematic, `trim` |
-| Setpoint error after trim | procedure's rule, same samples | -2.4 | | +2.4 | mV | schematic, `trim` |
+| Output voltage, settled | 0.5 to 10 mA, code kept from 1.8 V and 27 C | 1.351 | 1.351 to 1.362 | 1.362 | V | schematic, `regulation` |
+| Setpoint error before trim | code 16, 20 mismatch samples, tt | -3.4 | | +6.6 | mV | schematic, `trim` |
+| Setpoint error after trim | procedure's rule, same samples | -2.2 | | +2.7 | mV | schematic, `trim` |
 | Trim step | one code | | 5 | | mV | divider ratio |
-| Quiescent current | 0.5 mA load | | 294.2 | | uA | schematic, `quiescent` |
-| PSR at 1 MHz, code frozen | 0.5 mA, worst in-range code | -33.2 | -33.2 | -31.4 | dB | schematic, `psr` |
-| PSR at 1 MHz, code frozen | 10 mA, worst in-range code | -36.7 | -36.6 | -33.9 | dB | schematic, `psr` |
-| PSR at 1 MHz, loop running | 0.5 and 10 mA | -36.8 | -33.1 to -36.8 | -31.3 | dB | schematic, `psr` |
-| PSR at 10 MHz, code frozen | 0.5 and 10 mA | -37.1 | -20.4 to -37.1 | -15.4 | dB | schematic, `psr` |
-| Enhancer phase margin | every in-range code, 50 pF to 2 nF | | 54.8 | 53.1 | deg | schematic, `loop_gain` |
-| PSR at 1 MHz, code frozen | 0.5 and 10 mA, worst in-range code, drawn core | -35.8 | -34.6 to -35.8 | -32.1 | dB | extracted, `psr_frozen` |
-| Enhancer phase margin | every in-range code, drawn core | | 34.2 | 30.6 | deg | extracted, `loop_gain` |
-| Minimum output, load step | 0.5 to 10 mA in 1 us, 500 pF | 1.278 | 1.045 | 1.045 | V | schematic, `load_step` |
-| Minimum output, load returning | 10 mA again in 1 us, right after a 100 ns release to 0.5 mA | 1.198 | 1.198 | 1.062 | V | schematic, `load_step` |
-| Peak output after that release | | 1.588 | 1.689 | 1.792 | V | schematic, `load_step` |
+| Quiescent current | 0.5 mA load | | 290.4 | | uA | schematic, `quiescent` |
+| PSR at 1 MHz, code frozen | 0.5 mA, worst in-range code | -31.2 | -31.2 | -29.5 | dB | schematic, `psr` |
+| PSR at 1 MHz, code frozen | 10 mA, worst in-range code | -35.3 | -34.5 | -31.9 | dB | schematic, `psr` |
+| PSR at 1 MHz, loop running | 0.5 and 10 mA | -35.3 | -31.2 to -34.9 | -29.4 | dB | schematic, `psr` |
+| PSR at 10 MHz, code frozen | 0.5 and 10 mA | -35.9 | -19.4 to -35.9 | -14.8 | dB | schematic, `psr` |
+| Enhancer phase margin | every in-range code, 50 pF to 2 nF | | 56.3 | 54.8 | deg | schematic, `loop_gain` |
+| PSR at 1 MHz, code frozen | 0.5 and 10 mA, worst in-range code, drawn core | -33.3 | -31.7 to -33.3 | -30.1 | dB | extracted, `psr_frozen` |
+| Enhancer phase margin | every in-range code, drawn core | | 36.2 | 32.3 | deg | extracted, `loop_gain` |
+| Minimum output, load step | 0.5 to 10 mA in 1 us, 500 pF | 1.278 | 1.123 | 1.096 | V | schematic, `load_step` |
+| Minimum output, load returning | 10 mA again in 1 us, right after a 100 ns release to 0.5 mA | 1.177 | 1.117 | 1.064 | V | schematic, `load_step` |
+| Peak output after that release | | 1.587 | 1.688 | 1.794 | V | schematic, `load_step` |
 | Bias start-up | from all-zero | | 0.06 | 0.23 | us | schematic, `bias_startup` |
 
 The PSR rows of the specification (-25 dB at 1 MHz) are met on the schematic at every corner, and the frozen ones on the drawn core. The drawn core's phase margin (at least 45 degrees) is not met until the core is drawn again. The load-step row (at least 1.25 V) is met only at ss_cold, and the load return (also held to 1.25 V) at no corner. No row bounds the peak after a fast release.

@@ -558,3 +558,5 @@ The same 5 us function run takes 108 s with the new divider. The frozen PSR at 1
 - The shifter in that bench is held in reset for the first 100 ns. Without it, the first clock edge read the latches' arbitrary operating-point state: with the new divider, at tt and 0.5 mA, LOW was high at the first edge, a segment was added at 0.6 ns, and the code then toggled between 0 and 1 for the whole record, so no loop-running figure could be read.
 - M0's current falls as the code rises, so once FLOOR is high at a code above 0 every higher code is out of range. The frozen-code loop now reports those codes without an operating point, which cuts most of the operating points at light load, each about 1.5 s of CPU because every one needs gmin stepping.
 - The remove budget bench found each trip on a 50 uA sweep of 400 points in all. It now brackets each trip on a coarse sweep and reads it on a fine one, 25 uA for the ceiling and the floor and 5 uA for BOTTOM, in about 170 points.
+
+The clean-clone CI run of cb42f73 (`bash .ci/run`) took 187 CPU minutes and 25 min 38 s on 8 cores, against 349 minutes and 48 min 31 s before these changes, and every row that was met before is still met. Most of what is left is the whole-circuit transients: `function` took 605 to 665 s of CPU a corner, `load_step` 587 to 664 s, `regulation` 395 to 439 s and the loop-running PSR 269 to 329 s a load. In the same run the drawn core's margin is 32.3 degrees at worst (extracted, ff_hot, 50 pF, 10 mA), and the load step at tt rose from 1.045 to 1.123 V, which we did not look into.
