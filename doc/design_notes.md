@@ -559,4 +559,6 @@ The same 5 us function run takes 108 s with the new divider. The frozen PSR at 1
 - M0's current falls as the code rises, so once FLOOR is high at a code above 0 every higher code is out of range. The frozen-code loop now reports those codes without an operating point, which cuts most of the operating points at light load, each about 1.5 s of CPU because every one needs gmin stepping.
 - The remove budget bench found each trip on a 50 uA sweep of 400 points in all. It now brackets each trip on a coarse sweep and reads it on a fine one, 25 uA for the ceiling and the floor and 5 uA for BOTTOM, in about 170 points.
 
-The clean-clone CI run of cb42f73 (`bash .ci/run`) took 187 CPU minutes and 25 min 38 s on 8 cores, against 349 minutes and 48 min 31 s before these changes, and every row that was met before is still met. Most of what is left is the whole-circuit transients: `function` took 605 to 665 s of CPU a corner, `load_step` 587 to 664 s, `regulation` 395 to 439 s and the loop-running PSR 269 to 329 s a load. In the same run the drawn core's margin is 32.3 degrees at worst (extracted, ff_hot, 50 pF, 10 mA), and the load step at tt rose from 1.045 to 1.123 V, which we did not look into.
+The clean-clone CI run of cb42f73 (`bash .ci/run`) took 187 CPU minutes and 25 min 38 s on 8 cores, against 349 minutes and 48 min 31 s before these changes. Every row that was met before is still met, and the 10 MHz stretch figure now misses at tt too (-19.4 dB at 10 mA, against -20.3 dB before). Most of what is left is the whole-circuit transients: `function` took 605 to 665 s of CPU a corner, `load_step` 587 to 664 s, `regulation` 395 to 439 s and the loop-running PSR 269 to 329 s a load. In the same run the drawn core's margin is 32.3 degrees at worst (extracted, ff_hot, 50 pF, 10 mA), and the load step at tt rose from 1.045 to 1.123 V, which we did not look into.
+
+The function plot at tt (doc/function_tt.png, `scripts/plot_function.py`) was redrawn on these netlists. At 0.5 mA the code still toggles between 0 and 1 for the whole load, and VOUT still falls below 1.0 V at the 5 mA step. At 5 mA the code settles at 2 but falls to 1 at about 10.6 us and moves between 0 and 1 until the 10 mA step, where it settles at 6. Why the code leaves 2 is not measured.
