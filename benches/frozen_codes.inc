@@ -25,6 +25,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let floor_level = v(floor)
     let half = v(vdd) / 2
   else
+    * Levels that fail the range test below, so the code is reported as skipped
     let ceil_level = 1
     let floor_level = 1
     let half = 0

@@ -49,6 +49,13 @@ def unit(index, upper, lower):
             f"w={RES_W:g} l={RES_L:g} $ one unit everywhere, about 445 ohm, 10 uA at 1.35 V")
 
 
+def inverter(name, inp, out, note="minimum size, static"):
+    return [
+        mos(f"{name}p", out, inp, "VDD", "VDD", PFET, LOGIC_W, LOGIC_L, note),
+        mos(f"{name}n", out, inp, "VSS", "VSS", NFET, LOGIC_W, LOGIC_L, note),
+    ]
+
+
 class String:
     """Series units from VSS up, each new node named n1, n2 and so on."""
 
@@ -71,7 +78,6 @@ def build():
     out.append(".subckt divider VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VFB VHI VLO")
 
     string = String()
-    switches = []
     lower_groups = []
     for bit in range(BITS):
         bottom = string.node
@@ -95,10 +101,7 @@ def build():
 
     out += ["", "* INPUT INVERTERS"]
     for bit in range(BITS):
-        out.append(mos(f"inv{bit}p", f"trimb{bit}", f"TRIM{bit}", "VDD", "VDD", PFET, LOGIC_W, LOGIC_L,
-                       "minimum size, static"))
-        out.append(mos(f"inv{bit}n", f"trimb{bit}", f"TRIM{bit}", "VSS", "VSS", NFET, LOGIC_W, LOGIC_L,
-                       "minimum size, static"))
+        out += inverter(f"inv{bit}", f"TRIM{bit}", f"trimb{bit}")
 
     # Each group is either in series with one switch or bypassed by its twin, so exactly
     # one switch a bit carries the string current at every code and its drop is the same.
