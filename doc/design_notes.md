@@ -542,7 +542,7 @@ We reran the worst point's deck (ff_hot, 50 pF, 10 mA, worst code 30.6 degrees, 
 
 ## Trim divider without a decoder
 
-The first divider put VFB and the two window taps on one of 32 string nodes each, through a static 5-to-32 decoder and 96 tap switches: 418 transistors, about two thirds of the regulator's. A run of the function bench shortened to 5 us at tt (`signoff sim ... function --corner tt`, a scratch copy) took 260 s of CPU, and 92 s with an ideal divider in its place, so the static decoder cost more than the rest of the regulator. `option bypass=1` cut the same run by 18 %, but it gave wrong operating points in the frozen-code benches (every code reported in range at 0.5 mA), so it is not used.
+Every figure in this section is from the schematic. The first divider put VFB and the two window taps on one of 32 string nodes each, through a static 5-to-32 decoder and 96 tap switches: 418 transistors, about two thirds of the regulator's. A run of the function bench shortened to 5 us at tt (`signoff sim ... function --corner tt`, a scratch copy) took 260 s of CPU, and 92 s with an ideal divider in its place, so the static decoder cost more than the rest of the regulator. `option bypass=1` cut the same run by 18 %, but it gave wrong operating points in the frozen-code benches (every code reported in range at 0.5 mA), so it is not used.
 
 The divider now trims by series groups instead of taps. VFB, VHI and VLO sit on fixed nodes, and five binary groups (1 to 16 units) at each end of the string set how many units lie below and above them. A high bit puts its lower group into the string and bypasses its upper group, so VFB always has 254 + c units below it and 304 in all, the same rule as before. The divider holds 30 transistors, and no switch is in the path from the string to VFB.
 
@@ -550,13 +550,14 @@ The divider now trims by series groups instead of taps. VFB, VHI and VLO sit on 
 - The upper switches (PMOS, w = 160 um) still moved the ratio by about 0.26 units at tt. The lower switches (NMOS, w = 3 um, about 230 ohm at tt) are sized so that their drop cancels that at VFB. The error is then within -0.16 to +0.10 units over the 32 codes at tt, -0.28 to 0.00 at ss_cold and -0.09 to +0.15 at ff_hot, against 0.0003 units for the old tap switches, and the trim tests' stand-in parts trim to the same codes as before. One unit is about 5 mV at VOUT.
 - With each upper switch's well on its own group end, the remove budget bench at ss_cold lost its operating point at 6.25 mA with a singular matrix at the switch's body node. The upper switches now share one well on VOUT, at most 31 units above any of them, and the bench converges at every corner.
 
-The same 5 us function run takes 108 s with the new divider. The frozen PSR at 1 MHz moved from -31.4 to -29.5 dB at its worst (ss_cold, 0.5 mA; `signoff sim ... psr --corner ss_cold`), -30.2 dB of that with the wells still on the group ends. Which of the switches' capacitances passes the extra ripple is not measured. The worst margin at ss_cold is 54.8 degrees (50 pF, 2 mA).
+The same 5 us function run takes 108 s with the new divider. The frozen PSR at 1 MHz moved from -31.4 to -29.5 dB at its worst (ss_cold, 0.5 mA; `signoff sim ... psr --corner ss_cold`), -30.2 dB of that with the wells still on the group ends. Which of the switches' capacitances passes the extra ripple is not measured. The worst margin at ss_cold is 54.8 degrees (50 pF, 2 mA; `signoff sim ... loop_gain --corner ss_cold`, and the same in the CI run below).
 
 ## Shorter sign-off runs
 
-- The loop-running PSR bench started its ripple at 6 us. From the operating point the code settles within 1.5 us at 10 mA at every corner (the same deck with the code sampled every 0.5 us), so the ripple now starts at 3 us and the record ends at 6 us.
+- The loop-running PSR bench started its ripple at 6 us. From the operating point the code settles within 1.5 us at 10 mA at every corner (the same deck with the code sampled every 0.5 us, run on the first form of the new divider, one switch a group), so the ripple now starts at 3 us and the record ends at 6 us.
 - The shifter in that bench is held in reset for the first 100 ns. Without it, the first clock edge read the latches' arbitrary operating-point state: with the new divider, at tt and 0.5 mA, LOW was high at the first edge, a segment was added at 0.6 ns, and the code then toggled between 0 and 1 for the whole record, so no loop-running figure could be read.
-- M0's current falls as the code rises, so once FLOOR is high at a code above 0 every higher code is out of range. The frozen-code loop now reports those codes without an operating point, which cuts most of the operating points at light load, each about 1.5 s of CPU because every one needs gmin stepping.
+- M0's current falls as the code rises, so once FLOOR is high at a code above 0 every higher code is out of range. The frozen-code loop now reports those codes without an operating point, which cuts most of the operating points at light load, each about 1.5 s of CPU because every one needs gmin stepping (a replica_dc deck rerun alone at tt).
+- The first form of that report wrote "out of range," with a comma, which the PSR script's parser did not take, so every psr run failed with codes missing. The line now reads "code N out of range (not simulated, ...)", and a test in tests/test_psr_bench.py parses it.
 - The remove budget bench found each trip on a 50 uA sweep of 400 points in all. It now brackets each trip on a coarse sweep and reads it on a fine one, 25 uA for the ceiling and the floor and 5 uA for BOTTOM, in about 170 points.
 
 The clean-clone CI run of cb42f73 (`bash .ci/run`) took 187 CPU minutes and 25 min 38 s on 8 cores, against 349 minutes and 48 min 31 s before these changes. Every row that was met before is still met, and the 10 MHz stretch figure now misses at tt too (-19.4 dB at 10 mA, against -20.3 dB before). Most of what is left is the whole-circuit transients: `function` took 605 to 665 s of CPU a corner, `load_step` 587 to 664 s, `regulation` 395 to 439 s and the loop-running PSR 269 to 329 s a load. In the same run the drawn core's margin is 32.3 degrees at worst (extracted, ff_hot, 50 pF, 10 mA), and the load step at tt rose from 1.045 to 1.123 V, which we did not look into.
