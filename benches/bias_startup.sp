@@ -17,7 +17,9 @@ tran 5n 30u 0 5n uic
 
 * SETTLING
 * The final current is the last sample at 30 us. A run that is still moving in its
-* last third, or that rests near zero current, reports the figure as failed.
+* last third, or that rests near zero current, reports the figure as failed. The time
+* counts from the start of the supply ramp, because the bias can settle before the
+* ramp ends.
 let current = i(vamp)
 let last = length(current) - 1
 let final = current[last]
@@ -26,7 +28,7 @@ let latest = vecmax(time * outside)
 if latest gt 20e-6 or final lt 5e-6
   echo "settle_us = failed"
 else
-  let settle_us = (latest - 1e-6) * 1e6
+  let settle_us = latest * 1e6
   let ib_amp_ua = final * 1e6
   print settle_us
   print ib_amp_ua

@@ -16,8 +16,9 @@ vtrim0 trim0 0 0
 xbias vdd 0 ib_amp ib_replica ib_clamp bias
 xdivider vdd 0 vout trim0 trim1 trim2 trim3 trim4 vfb vhi vlo divider
 cw_vfb vfb 0 20f
-xcore vdd 0 vout vg vg_amp vint vfb vref ib_amp ib_replica ib_clamp ceil floor bottom
+xcore vdd 0 vout vg vg_amp vint vfb vref ib_amp ib_replica ib_clamp vdd ceil floor bottom
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
+xvclamp vdd 0 vint ib_replica vdd vint_clamp
 vinj vg vg_amp dc 0 ac 0
 iinj 0 vg dc 0 ac 0
 

@@ -25,7 +25,8 @@ vtrim0 trim0 0 0
 
 * LOAD
 * The load draws nothing until the supply is up, as the receiver's front end would.
-iload vout 0 pwl(0 0 3u 0 3.5u 0.5m 6.5u 0.5m 6.7u 5m 11.5u 5m 11.7u 10m)
+* The settled 10 mA load is released to 0.5 mA with the specification's 1 us edge.
+iload vout 0 pwl(0 0 3u 0 3.5u 0.5m 6.5u 0.5m 6.7u 5m 11.5u 5m 11.7u 10m 16.5u 10m 17.5u 0.5m)
 cload vout 0 500p
 
 xdut vdd 0 vout vref clk rst_n freeze trim0 trim1 trim2 trim3 trim4 lynx_rail supply={vdd}
@@ -35,7 +36,7 @@ set num_threads=1
 save v(vout) v(vdd) v(xdut.vg) v(xdut.vint) v(xdut.ceil) v(xdut.floor) v(xdut.low) v(xdut.high)
 save v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.d8)
 save v(xdut.d9) v(xdut.d10) v(xdut.d11) v(xdut.d12) v(xdut.d13) v(xdut.d14) v(xdut.d15) v(xdut.d16)
-tran 1n 16.5u
+tran 1n 18.5u
 
 * SETTLED OUTPUT
 meas tran vout_light avg v(vout) from=5.5u to=6.5u
@@ -69,6 +70,9 @@ let span_heavy = code_heavy_max - code_heavy_min
 echo "code_span = $&span_light"
 echo "code_span = $&span_mid"
 echo "code_span = $&span_heavy"
+
+* RELEASE WITH A 1 US EDGE
+meas tran release_slow_vout_max max v(vout) from=16.5u to=18.5u
 rusage time
 .endc
 .end

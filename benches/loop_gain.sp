@@ -3,6 +3,7 @@ Lynx-rail enhancer loop gain, broken at VG, at every in-range code
 .include $ROOT/circuits/lynx_core.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/vint_clamp.spice
 .include $ROOT/benches/frozen_core.inc
 
 * LOAD

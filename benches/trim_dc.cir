@@ -33,6 +33,6 @@ vd16 d16 0 0
 xbias vdd 0 ib_amp ib_replica ib_clamp bias
 xdivider vdd 0 vout t0 t1 t2 t3 t4 vfb vhi vlo divider
 cw_vfb vfb 0 20f
-xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp ceil floor bottom
+xcore vdd 0 vout vg vg vint vfb vref ib_amp ib_replica ib_clamp vdd ceil floor bottom
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 lynx_core
 iload vout 0 5m

@@ -12,6 +12,7 @@ Lynx-rail production trim, one tester insertion
 .include ../circuits/window_comparator.spice
 .include ../circuits/bias.spice
 .include ../circuits/clock_buffer.spice
+.include ../circuits/vint_clamp.spice
 .include ../circuits/lynx_core.spice
 .include ../circuits/lynx_rail.spice
 .model shifter_logic d_cosim simulation="../build/shifter/lynx_shifter_cosim.so" delay=300p

@@ -14,8 +14,8 @@ XMP3 VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * START-UP
 * MS1 pulls SX up while the core is off, and MS3 then drags VPG down. Once VNG
 * rises, MS2 holds SX near ground and MS1 is almost off, so start-up costs
-* under 0.2 uA at ff_hot.
-XMS1 SX VNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, longest L of the kit
+* 0.65 uA at ff_hot.
+XMS1 SX VNG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, longest L of the kit; lvt kicks the core near 1 V of supply, the standard PMOS waited for 1.55 V
 XMS2 SX VNG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, far stronger than MS1
 XMS3 VPG SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current, off once SX is low
 

@@ -6,8 +6,12 @@ xdivider VDD VSS VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VFB VHI VLO divider
 cw_vfb VFB VSS 20f
 
 * ANALOG CORE
-xcore VDD VSS VOUT VG VG VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP CEIL FLOOR BOTTOM
+xcore VDD VSS VOUT VG VG VINT VFB VREF IB_AMP IB_REPLICA IB_CLAMP RST_N CEIL FLOOR BOTTOM
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 lynx_core
+
+* VINT CLAMP
+* Not drawn with the core yet, so it sits at this level beside the bias.
+xvclamp VDD VSS VINT IB_REPLICA RST_N vint_clamp
 
 * WINDOW
 xclock VDD VSS CLK CLK_INT clock_buffer

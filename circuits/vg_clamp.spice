@@ -1,4 +1,4 @@
-.subckt vg_clamp VDD VSS VOUT VG IBIAS D1 CEIL FLOOR BOTTOM
+.subckt vg_clamp VDD VSS VOUT VG IBIAS D1 RST_N CEIL FLOOR BOTTOM
 
 * BIAS
 * 1 uA for each um of width
@@ -24,7 +24,9 @@ xpdc YC YC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xpuc VG YC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * FLOOR CLAMP
-* 1 uA stands for 0.2 mA; the shortfall pulls VG down with a gain of 20
+* 1 uA stands for 0.2 mA; the shortfall pulls VG down with a gain of 100. After a release
+* the amplifier winds VG past M0's cut-off, and the clamp brings it back to the floor
+* within about 0.5 us, so M0 is ready when the load returns
 xmf KF VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkf CF VCAS KF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncf CF CF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,7 +35,10 @@ xnref PREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xpref PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsrc XF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndf XF XF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdf VG XF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdf VG XF FS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=5 ad=14.5 as=17.4 pd=105.8 ps=126.96
+* RST_N opens the clamp's source during reset. With no load before the first release,
+* M0's floor current could only charge the output capacitor, about 0.1 V in 0.5 us.
+xfen FS RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 60 Ohm, under 10 mV at the clamp's 100 uA
 
 * CEIL FLAG
 * trips at 17 uA, 3.4 mA in M0, ahead of the clamp

@@ -389,3 +389,78 @@ the design notes ("Load-scaled amplifier" and the sections after it) hold the ta
        cores). The 5-minute budget of each whole-circuit transient is still missed
        (``signoff/pending``, cpu_budget).
      - CI wall and CPU time
+
+Load-step review
+----------------
+
+The fourth review's load-step runs (T0 to T8 with a behavioural amplifier, V1 to V5 with
+candidate replica and shifter changes) found that no balance of the amplifier's two
+inputs meets the step at both ends of the corners, and that the replica's answer to a
+code move and to a load ramp has to change. The cases below were then measured on the
+landed transistors in scratch copies, and the fixes are built. Figures are schematic,
+from the runs that the design notes ("Load step with the rejecting enhancer") list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each added slice lifts VINT by about 0.3 V, and through the VHP input M0 hands
+       the segment back for longer than the high-pass time constant. A removal drops
+       VINT as far the other way.
+     - breaks load_step
+     - ``vint_clamp`` holds VINT within about 40 mV of its own 1 us average, sinking or
+       sourcing up to about 80 uA, and is off while VINT is settled. The step rose from
+       1.123 to 1.304 V at tt.
+     - ``load_step_vout_min``
+   * - T2
+     - At code 0 VINT rises about 1.5 V per mA of M0 while the load ramps, so the
+       VHP input cancels most of what VFB asks of M0.
+     - breaks load_step
+     - The same clamp stops VINT within its band. At ff_hot M0 still follows only the
+       first 0.15 mA of the ramp, LOW adds a 2.1 mA segment at 1.2 mA of load, and
+       HIGH with BOTTOM takes it back. The minimum stays at 1.18 V there.
+     - ``load_step_vout_min``, missed at ff_hot and listed
+   * - X4
+     - The reversal hold-off override on a remove.
+     - breaks load_step
+     - It takes BOTTOM, as built before. Without it the ff_hot step gained 21 mV and the
+       500 pF light step at ff_hot rose to 1.577 V, so it stays.
+     - ``light_step_vout_max`` (``regulation``); shifter co-simulation tests
+   * - W1
+     - After a fast release the amplifier winds VG past M0's cut-off (1.57 V at
+       ss_cold, 1.7 V at tt) against the floor clamp's gain of 20, and M0 takes 60 to
+       100 ns to come back when the load returns.
+     - breaks load_return
+     - Floor clamp gain 100. The return rose to 1.279 V at tt and 1.257 V at ff_hot;
+       ss_cold stays at about 1.20 V because the release still leaves VOUT near 1.5 V
+       when the return begins.
+     - ``load_return_vout_min``, missed at ss_cold and listed
+   * - W2
+     - The code kept toggling 4 us after a release (span 1 to 2).
+     - breaks the release rows
+     - The clamp and the floor gain together: span 0 and VOUT within 1.35 V +-5 mV at
+       every corner.
+     - ``release_code_still``, ``release_vout_min``, ``release_vout_max``
+   * - V2
+     - A faster window walk (stride 2, or removes every 2 cycles) lowers the release
+       peak but breaks the step at tt (1.105 V) or the return at ss_cold (0.939 V).
+     - breaks load_step or load_return
+     - Stride 4 stays for both directions.
+     - ``load_step``; the release peaks are printed as stretch rows
+       ``release_fast_vout_max`` and ``release_slow_vout_max``
+   * - P1
+     - From the all-zero state the bias kicked only at about 1.57 V of supply, VINT fell
+       after the start-up surge and held VG back through the high-pass input, and the
+       floor clamp then charged VOUT with no load: 1.536 to 1.617 V.
+     - breaks powerup_vout_max
+     - VINT is tied to VOUT and the floor clamp and the VINT clamp are open while RST_N
+       is low, and the bias start-up pull-up is an LVT device. The peak is 1.446 V at
+       ff_hot, and at tt and ss_cold (1.49 and 1.47 V) it now comes from the code moving
+       at the first 0.5 mA load.
+     - ``powerup_vout_max``, missed at tt and ss_cold and listed; ``bias_startup``

@@ -12,7 +12,7 @@ from ngspice_run import kit_library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["power_stage", "replica", "error_amp", "load_copy", "vg_clamp", "divider",
-              "window_comparator", "bias", "clock_buffer"]
+              "window_comparator", "bias", "clock_buffer", "vint_clamp"]
 SEGMENTS = 16
 
 

@@ -15,7 +15,7 @@ FROZEN_TEMPLATE = ROOT / "benches" / "psr_frozen.cir"
 LOOP_TEMPLATE = ROOT / "benches" / "psr_loop.cir"
 CORE = ROOT / "circuits" / "lynx_core.spice"
 RAIL = ROOT / "circuits" / "lynx_rail.spice"
-FROZEN_CELLS = ("lynx_core", "bias", "divider")
+FROZEN_CELLS = ("lynx_core", "bias", "divider", "vint_clamp")
 
 CODES = range(17)
 STILL_SPAN = 0.5  # code steps over the loop-running window

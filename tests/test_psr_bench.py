@@ -218,10 +218,11 @@ def test_command_refuses_a_load_that_is_not_a_value(tmp_path):
 
 
 def test_leaf_netlist_takes_the_core_file():
-    text = ".subckt power_stage VDD\n.ends\n.subckt bias VDD\n.ends\n.SUBCKT divider VDD\n.ends\n"
+    text = (".subckt power_stage VDD\n.ends\n.subckt bias VDD\n.ends\n.SUBCKT divider VDD\n.ends\n"
+            ".subckt vint_clamp VDD\n.ends\n")
     assert [path.name for path in psr_bench.missing_cells(text)] == ["lynx_core.spice"]
 
 
-def test_extracted_core_takes_bias_and_divider():
+def test_extracted_core_takes_bias_divider_and_clamp():
     text = "* extracted\n.subckt lynx_core VDD VSS VOUT\n.ends lynx_core\n"
-    assert [path.name for path in psr_bench.missing_cells(text)] == ["bias.spice", "divider.spice"]
+    assert [path.name for path in psr_bench.missing_cells(text)] == ["bias.spice", "divider.spice", "vint_clamp.spice"]

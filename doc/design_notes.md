@@ -563,3 +563,60 @@ The same 5 us function run takes 108 s with the new divider. The frozen PSR at 1
 The clean-clone CI run of cb42f73 (`bash .ci/run`) took 187 CPU minutes and 25 min 38 s on 8 cores, against 349 minutes and 48 min 31 s before these changes. Every row that was met before is still met, and the 10 MHz stretch figure now misses at tt too (-19.4 dB at 10 mA, against -20.3 dB before). Most of what is left is the whole-circuit transients: `function` took 605 to 665 s of CPU a corner, `load_step` 587 to 664 s, `regulation` 395 to 439 s and the loop-running PSR 269 to 329 s a load. In the same run the drawn core's margin is 32.3 degrees at worst (extracted, ff_hot, 50 pF, 10 mA), and the load step at tt rose from 1.045 to 1.123 V, which we did not look into.
 
 The function plot at tt (doc/function_tt.png, `scripts/plot_function.py`) was redrawn on these netlists. At 0.5 mA the code still toggles between 0 and 1 for the whole load, and VOUT still falls below 1.0 V at the 5 mA step. At 5 mA the code settles at 2 but falls to 1 at about 10.6 us and moves between 0 and 1 until the 10 mA step, where it settles at 6. Why the code leaves 2 is not measured.
+
+## Load step with the rejecting enhancer
+
+Every figure in this section is from the schematic. The scratch runs took the `load_step` deck and netlists that `signoff sim signoff/lynx_rail.toml load_step --corner C` leaves on the netlists of 8984033, edited them in a scratch copy and reran them in ngspice with VOUT, VG, VINT, VHP, SG, M0's current, the flags and the code written out. Behavioural parts appear only in those scratch copies.
+
+The landed circuit gave 1.123 V at tt, 1.278 V at ss_cold and 1.096 V at ff_hot. Its ff_hot waveforms show the sequence. M0 follows the first 70 ns of the ramp only from 0.5 to 0.65 mA, because VINT rises with the M0 copy and the VHP input cancels most of what VFB asks for, so LOW adds the first segment (about 2.1 mA) when the load is 1.2 mA. The slice lifts VINT by about 0.3 V, VG rises to 1.85 V and M0 is cut off, VOUT rises above VHI and HIGH with BOTTOM removes the segment 50 ns later. The add hold-off then keeps the next segment out for 160 ns, and with M0 climbing back from zero VOUT falls to its minimum. At tt the same kick after each add, and the fall of VINT after each removal, repeat through the ramp.
+
+### Candidates
+
+The first group puts an ideal current on VINT in the replica, in a scratch copy. A sink or source "about VOUT" conducts 5 mS times the excess of VINT over VOUT plus 40 mV (or under VOUT less 40 mV); "about its average" compares VINT with its own 1 us low-pass instead. The code-0 offset (VINT about 0.25 V under VOUT, where the servo cannot source) was removed in E1 and E2 by an ideal slow source that integrates VOUT less VINT. Figures are VOUT's minimum in the step, in the return (after the release's last removal) and the code span in the last 4 us at 0.5 mA after the second release; a dash means not run.
+
+| Case | Step tt | Step ss_cold | Step ff_hot | Return tt | Return ss_cold | Return ff_hot | Release span |
+|---|---|---|---|---|---|---|---|
+| landed circuit | 1.123 | 1.278 | 1.096 | 1.117 | 1.064 | 1.177 | 1, 2, 1 |
+| A: sink about VOUT | 1.201 | 1.280 | 1.186 | - | - | - | - |
+| B: as A, 10 mS above 20 mV | 1.201 | 1.281 | 1.189 | - | - | - | - |
+| E1: A with the code-0 offset removed | 1.254 | 1.318 | 1.257 | - | - | - | - |
+| E2: sink and source about VOUT, offset removed | 1.308 | - | 1.250 | 1.176 | - | 1.304 | 0 (tt, ff_hot) |
+| F1: sink about its average | 1.124 | 1.314 | 1.220 | - | - | - | - |
+| F2: sink and source about its average | 1.304 | 1.314 | 1.226 | 1.182 | - | 1.184 | 1 (tt), 0 (ff_hot) |
+| F2 at 0.6 mS with a 3 ns lag | 1.309 | 1.300 | 1.206 | - | - | - | - |
+| F2 at 0.6 mS and 3 ns, floor clamp gain 100 | 1.295 | 1.300 | 1.188 | 1.262 | 1.229 | 1.261 | 0, 0, 0 |
+| as above, window stride 2 | 1.105 | - | 1.188 | 1.191 | - | 1.188 | 0 (tt, ff_hot) |
+| floor clamp gain 100 alone | 1.166 | 1.278 | 1.063 | 1.188 | 1.083 | 1.172 | 1, 0, 1 |
+
+E1 and E2 ran two integrators on VINT against each other (the ideal source and the servo's sink), so they show what holding VINT at VOUT is worth rather than a circuit. A clamp about VOUT needs that offset gone, since with VINT 0.25 V low the source side would conduct at code 0 and load VINT in the small-signal loop. A clamp about VINT's own average needs no change to the servo, and it is what we built.
+
+The floor clamp's gain of 20 let the amplifier wind VG up to 1.57 V at ss_cold and 1.7 V at tt after a release (M0 at zero current), so when the load came back M0 took 60 to 100 ns to turn on. A gain of 100 holds VG near the floor point within about 0.5 us, which is what the return needs. It does not act within the tens of ns of the ff_hot step, because XF charges the wider gate from under 1 uA, and a gain of 500 gave 1.181 V at ff_hot and returns of 1.166 V at tt and 0.905 V at ss_cold (slower still).
+
+### Circuit
+
+`vint_clamp` compares VINT with its 1 us average (515 um of res_high_po and 2 pF) in an 8 uA NMOS pair. Each side's current is mirrored against 5.25 uA, and what exceeds it, 30 times over, sinks from VINT above the band or sources into it below, so the clamp is off while VINT is within about 40 mV of its average and can move about 80 uA, one slice's step at ff_hot. In a scratch deck with VINT driven through 11 kOhm (its impedance at the loop's crossover), a 0.4 V step up settles about 65 mV above the average within 25 ns, and one down settles within 5 ns. It rings for about 40 ns at 100 MHz after a large removal in the ff_hot step. The clamp sits beside the bias at the regulator's level, because the core's layout script drew it with DRC errors and an LVS mismatch when it was placed in the replica; the whole-circuit benches run the core's schematic in any case. It draws about 16 uA, and it is off while RST_N is low (below, power-up). With it the frozen PSR at 1 MHz moved from -32.1 to -30.9 dB at tt and 0.5 mA, and the worst margin at tt from 56.3 to 54.8 degrees (50 pF, 2 mA; `signoff sim ... psr_frozen` and `loop_gain` at tt on both netlists). A 1 MOhm and 1 pF average instead gave 54.0 degrees, so the 0.5 MOhm one stays.
+
+The scratch runs with the transistor clamp in place (load_step, full record):
+
+| Case | Step tt | Step ss_cold | Step ff_hot | Return tt | Return ss_cold | Return ff_hot | Release span |
+|---|---|---|---|---|---|---|---|
+| clamp alone | 1.306 | - | 1.200 | - | - | - | - |
+| clamp, floor gain 100 | 1.304 | 1.304 | 1.183 | 1.279 | 1.204 | 1.257 | 0, 0, 0 |
+| clamp, floor gain 100, removes every 2 cycles | 1.304 | 1.304 | 1.183 | 1.290 | 0.939 | 1.150 | 0, 0, 0 |
+| clamp, floor gain 100, four cycles of LOW end the add hold-off | 1.305 | 1.304 | 1.184 | 1.279 | 1.219 | 1.257 | 0, 0, 0 |
+| clamp, floor gain 500 | 1.313 | 1.304 | 1.181 | 1.166 | 0.905 | 1.255 | 0, 0, 0 |
+| clamp, floor gain 100, no HIGH with BOTTOM override (`signoff sim`, a scratch shifter) | 1.303 | 1.304 | 1.204 | 1.279 | 1.204 | 1.280 | 0, 0, 0 |
+
+Without the HIGH with BOTTOM override the ff_hot step gained 21 mV, but the 500 pF light step at ff_hot (`regulation`) rose to 1.577 V against its 1.45 V bound, so the override stays. The LOW run moved the next add at ff_hot from 1.29 to 1.20 us, and the minimum still came just before it, so it was not kept.
+
+### Power-up
+
+The function bench at tt, run alone with its waveforms written out, showed two parts to the power-up peak on the netlists of 8984033. The bias kicked only when the supply reached about 1.57 V, and VOUT then rose at about 2.3 V/us, crossed 1.35 V at 2.39 us and reached 1.50 V at 2.6 us. Over 2.4 to 3.0 us VINT fell from 1.26 to 0.65 V, VHP sat 0.05 to 0.11 V under VREF and VG rose at only 0.35 V/us. From 2.6 us BOTTOM was high and the floor clamp kept M0 at its floor with no load, so VOUT climbed on at 0.09 to 0.14 V/us to 1.564 V at 3.05 us. With the floor clamp alone held off in reset the peak was still 1.538 V, so the surge is the larger part. Why VINT holds VG back is by analysis only: its fall, seen through the 80 ns high-pass input, is about the overshoot.
+
+Three changes answer it. A PMOS (w = 4 um) ties VINT to VOUT while RST_N is low, so the high-pass input follows VOUT's slope, and the VINT clamp is off in reset so that it does not pull against the tie. An NMOS in the floor clamp's source opens the clamp in reset. The bias start-up pull-up MS1 is an LVT device, which kicks the bias near 1 V of supply, so the bias start-up time now counts from the start of the supply ramp (it settled before the ramp ended). The core gains an RST_N port for the tie and the clamp's switch.
+
+On the netlists before the VINT clamp these gave a power-up peak of 1.436 V at tt, 1.426 V at ss_cold and 1.451 V at ff_hot (`signoff sim ... function --corner C`, a scratch copy). With the clamp and the floor gain of 100 the peak after reset release comes from the code moving between 0, 1 and 2 at the first 0.5 mA load (below).
+
+### Where the load step stands
+
+On the landed netlists `signoff sim signoff/lynx_rail.toml load_step --corner C` gives a step minimum of 1.309 V at tt, 1.304 V at ss_cold and 1.184 V at ff_hot, a return minimum of 1.275, 1.201 and 1.257 V, and a code span of 0 after the release at every corner, with VOUT within 1.346 to 1.353 V there. The release rows are met. The step at ff_hot and the return at ss_cold still miss (`signoff/pending`). At ff_hot the sequence of the landed circuit is unchanged in kind: the amplifier at its light-load bias lets VOUT fall about 40 mV before M0 has followed the ramp, so LOW adds a 2.1 mA segment at 1.2 mA of load. The first segment is the larger part of that, as in the 50 pF light step, and graded first segments are the next attempt. At ss_cold the release leaves VOUT near 1.52 V with M0 off when the return begins. The release peaks are printed as stretch rows: 1.57 to 1.69 V after the 100 ns release and 1.45 to 1.58 V after a 1 us release (`function`).
