@@ -416,7 +416,7 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
      - breaks load_step
      - ``vint_clamp`` holds VINT within about 40 mV of its own 1 us average, sinking or
        sourcing up to about 80 uA, and is off while VINT is settled. The step rose from
-       1.123 to 1.304 V at tt.
+       1.123 to 1.310 V at tt.
      - ``load_step_vout_min``
    * - T2
      - At code 0 VINT rises about 1.5 V per mA of M0 while the load ramps, so the
@@ -437,16 +437,17 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
        ss_cold, 1.7 V at tt) against the floor clamp's gain of 20, and M0 takes 60 to
        100 ns to come back when the load returns.
      - breaks load_return
-     - Floor clamp gain 100. The return rose to 1.279 V at tt and 1.257 V at ff_hot;
-       ss_cold stays at about 1.20 V because the release still leaves VOUT near 1.5 V
+     - Floor clamp gain 100. In the CI run the return is 1.276 V at tt and 1.248 V at
+       ff_hot. ss_cold stays at 1.20 V because the release still leaves VOUT near 1.5 V
        when the return begins.
-     - ``load_return_vout_min``, missed at ss_cold and listed
+     - ``load_return_vout_min``, missed at ss_cold and ff_hot and listed
    * - W2
      - The code kept toggling 4 us after a release (span 1 to 2).
      - breaks the release rows
-     - The clamp and the floor gain together: span 0 and VOUT within 1.35 V +-5 mV at
-       every corner.
-     - ``release_code_still``, ``release_vout_min``, ``release_vout_max``
+     - The clamp and the floor gain together: span 0 and VOUT within 1.346 to 1.352 V at
+       tt and ss_cold. At ff_hot the CI run gave a span of 1 and 1.450 V.
+     - ``release_code_still``, ``release_vout_min``, ``release_vout_max``; the ff_hot
+       misses are listed
    * - V2
      - A faster window walk (stride 2, or removes every 2 cycles) lowers the release
        peak but breaks the step at tt (1.105 V) or the return at ss_cold (0.939 V).

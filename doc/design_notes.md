@@ -619,4 +619,8 @@ On the netlists before the VINT clamp these gave a power-up peak of 1.436 V at t
 
 ### Where the load step stands
 
-On the landed netlists `signoff sim signoff/lynx_rail.toml load_step --corner C` gives a step minimum of 1.309 V at tt, 1.304 V at ss_cold and 1.184 V at ff_hot, a return minimum of 1.275, 1.201 and 1.257 V, and a code span of 0 after the release at every corner, with VOUT within 1.346 to 1.353 V there. The release rows are met. The step at ff_hot and the return at ss_cold still miss (`signoff/pending`). At ff_hot the sequence of the landed circuit is unchanged in kind: the amplifier at its light-load bias lets VOUT fall about 40 mV before M0 has followed the ramp, so LOW adds a 2.1 mA segment at 1.2 mA of load. The first segment is the larger part of that, as in the 50 pF light step, and graded first segments are the next attempt. At ss_cold the release leaves VOUT near 1.52 V with M0 off when the return begins. The release peaks are printed as stretch rows: 1.57 to 1.69 V after the 100 ns release and 1.45 to 1.58 V after a 1 us release (`function`).
+The clean-clone CI run of 794b756 (`bash .ci/run`) gives a step minimum of 1.310 V at tt, 1.296 V at ss_cold and 1.179 V at ff_hot, and a return minimum of 1.276, 1.200 and 1.248 V. After the second release the code span is 0 at tt and ss_cold, with VOUT within 1.346 to 1.352 V, and 1 at ff_hot, where VOUT reaches 1.450 V. In `signoff sim` on the same circuit without the VINT clamp's reset switch (closed in this bench) the ff_hot figures were 1.184 V for the step, 1.257 V for the return and a span of 0, so at ff_hot the order of the shifter's moves still turns on small changes, as the earlier review found. The step at ff_hot, the return at ss_cold and ff_hot and the ff_hot release rows stand in `signoff/pending`.
+
+At ff_hot the sequence is unchanged in kind. The amplifier at its light-load bias lets VOUT fall about 40 mV before M0 has followed the ramp, so LOW adds a 2.1 mA segment at 1.2 mA of load. The first segment's size is the larger part of that, as in the 50 pF light step, and graded first segments are the next attempt. At ss_cold the release leaves VOUT near 1.52 V with M0 off when the return begins. The release peaks are printed as stretch rows: 1.59 to 1.69 V after the 100 ns release and 1.45 to 1.58 V after a 1 us release (`function`).
+
+Seen in the same run and not looked into: the loop-running PSR at 1 MHz at tt and 10 mA came out at -25.9 dB, against -29.4 dB at the worst point before the clamp, while the frozen figure there is -34.4 dB. By guess the code moves during that record, but the waveforms were not read. Every whole-circuit transient took longer (function 833 to 924 s of CPU, load_step 691 to 743 s), and CI took 227 CPU minutes against 187 before.
