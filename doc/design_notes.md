@@ -623,4 +623,6 @@ The clean-clone CI run of 794b756 (`bash .ci/run`) gives a step minimum of 1.310
 
 At ff_hot the sequence is unchanged in kind. The amplifier at its light-load bias lets VOUT fall about 40 mV before M0 has followed the ramp, so LOW adds a 2.1 mA segment at 1.2 mA of load. The first segment's size is the larger part of that, as in the 50 pF light step, and graded first segments are the next attempt. At ss_cold the release leaves VOUT near 1.52 V with M0 off when the return begins. The release peaks are printed as stretch rows: 1.59 to 1.69 V after the 100 ns release and 1.45 to 1.58 V after a 1 us release (`function`).
 
+The function plot at tt (doc/function_tt.png, `scripts/plot_function.py` on 794b756, schematic) was redrawn on these netlists and now runs on through the 1 us release. VOUT peaks near 1.49 V just after reset release, the code toggles between 0 and 1 for the whole 0.5 mA load, VOUT dips to about 1.14 V at the 5 mA step (a 0.2 us edge, which no row bounds) before the code settles at 2, the code settles at 6 at 10 mA, and the 1 us release peaks near 1.50 V.
+
 Seen in the same run and not looked into: the loop-running PSR at 1 MHz at tt and 10 mA came out at -25.9 dB, against -29.4 dB at the worst point before the clamp, while the frozen figure there is -34.4 dB. By guess the code moves during that record, but the waveforms were not read. Every whole-circuit transient took longer (function 833 to 924 s of CPU, load_step 691 to 743 s), and CI took 227 CPU minutes against 187 before.
