@@ -462,6 +462,6 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
      - breaks powerup_vout_max
      - VINT is tied to VOUT and the floor clamp and the VINT clamp are open while RST_N
        is low, and the bias start-up pull-up is an LVT device. The peak is 1.446 V at
-       ff_hot, and at tt and ss_cold (1.49 and 1.47 V) it now comes from the code moving
-       at the first 0.5 mA load.
+       ff_hot. At tt (1.49 V) the peak comes within 0.3 us after reset is released,
+       before the first add (function plot at tt); ss_cold gives 1.47 V.
      - ``powerup_vout_max``, missed at tt and ss_cold and listed; ``bias_startup``

@@ -615,7 +615,11 @@ The function bench at tt, run alone with its waveforms written out, showed two p
 
 Three changes answer it. A PMOS (w = 4 um) ties VINT to VOUT while RST_N is low, so the high-pass input follows VOUT's slope, and the VINT clamp is off in reset so that it does not pull against the tie. An NMOS in the floor clamp's source opens the clamp in reset. The bias start-up pull-up MS1 is an LVT device, which kicks the bias near 1 V of supply, so the bias start-up time now counts from the start of the supply ramp (it settled before the ramp ended). The core gains an RST_N port for the tie and the clamp's switch.
 
-On the netlists before the VINT clamp these gave a power-up peak of 1.436 V at tt, 1.426 V at ss_cold and 1.451 V at ff_hot (`signoff sim ... function --corner C`, a scratch copy). With the clamp and the floor gain of 100 the peak after reset release comes from the code moving between 0, 1 and 2 at the first 0.5 mA load (below).
+On the netlists before the VINT clamp these gave a power-up peak of 1.436 V at tt, 1.426 V at ss_cold and 1.451 V at ff_hot (`signoff sim ... function --corner C`, a scratch copy). With the clamp, the floor gain of 100 and the clamp off in reset, the function plot at tt (below) shows VOUT near 1.36 V in reset and its peak of about 1.49 V within 0.3 us after reset is released, before the first add, as the tie lets VINT go and the floor clamp closes with the load still ramping. Why the release kicks VOUT that far is not measured. The code then toggles between 0 and 1 at the 0.5 mA load.
+
+### Release rows taken out of the pending list too early
+
+The release rows were met at every corner in `signoff sim` on the circuit without the VINT clamp's reset switch, so they were taken out of `signoff/pending`. The clean-clone CI run of 794b756, with the switch in place, gave a span of 1 and 1.450 V at ff_hot, and the sign-off failed on two rows that were not listed. The switch is closed in that bench, so the cause is a sequence at ff_hot that turns on small changes, not the switch itself. The two rows went back into the list with the CI figures, and the run of ff50002 ended SIGNOFF OPEN. A row now leaves the list only on a CI run's figures.
 
 ### Where the load step stands
 
