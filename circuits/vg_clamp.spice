@@ -25,8 +25,8 @@ xpuc VG YC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 
 * FLOOR CLAMP
 * 1 uA stands for 0.2 mA; the shortfall pulls VG down with a gain of 100. After a release
-* the amplifier winds VG past M0's cut-off, and the clamp brings it back to the floor
-* within about 0.5 us, so M0 is ready when the load returns
+* the amplifier winds VG past M0's cut-off, and a gain of 20 left the load's return
+* about 80 mV lower at tt and ff_hot
 xmf KF VG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkf CF VCAS KF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncf CF CF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

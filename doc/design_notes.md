@@ -590,7 +590,7 @@ The first group puts an ideal current on VINT in the replica, in a scratch copy.
 
 E1 and E2 ran two integrators on VINT against each other (the ideal source and the servo's sink), so they show what holding VINT at VOUT is worth rather than a circuit. A clamp about VOUT needs that offset gone, since with VINT 0.25 V low the source side would conduct at code 0 and load VINT in the small-signal loop. A clamp about VINT's own average needs no change to the servo, and it is what we built.
 
-The floor clamp's gain of 20 let the amplifier wind VG up to 1.57 V at ss_cold and 1.7 V at tt after a release (M0 at zero current), so when the load came back M0 took 60 to 100 ns to turn on. A gain of 100 holds VG near the floor point within about 0.5 us, which is what the return needs. It does not act within the tens of ns of the ff_hot step, because XF charges the wider gate from under 1 uA, and a gain of 500 gave 1.181 V at ff_hot and returns of 1.166 V at tt and 0.905 V at ss_cold (slower still).
+The floor clamp's gain of 20 let the amplifier wind VG up to 1.57 V at ss_cold and 1.7 V at tt after a release (M0 at zero current), so when the load came back M0 took 60 to 100 ns to turn on. With a behavioural clamp about VINT's average the return was 1.182 V at tt and 1.184 V at ff_hot at a gain of 20 (F2), and 1.262 and 1.261 V at a gain of 100 (F2 at 0.6 mS, table above). By guess it does so by holding VG nearer the floor point over the return's first few hundred ns; at ss_cold the waveforms still show M0 at zero current and VG at 1.57 V for the whole 0.5 us release, so the guess is not confirmed there. It does not act within the tens of ns of the ff_hot step, because XF charges the wider gate from under 1 uA, and a gain of 500 gave 1.181 V at ff_hot and returns of 1.166 V at tt and 0.905 V at ss_cold (slower still).
 
 ### Circuit
 
