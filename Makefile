@@ -1,4 +1,5 @@
 HOLDOFF ?= 16
+TAKEBACK_HOLDOFF ?= 128
 PACE ?= 16
 STRIDE ?= 4
 MOVED_CYCLES ?= 16
@@ -7,7 +8,7 @@ BUILD := build
 SHIFTER_DIR := $(BUILD)/shifter
 SHIFTER_LIB := $(SHIFTER_DIR)/lynx_shifter_cosim.so
 SHIFTER_SOURCES := rtl/lynx_shifter_cosim.sv rtl/lynx_shifter.sv
-SHIFTER_PARAMETERS := HOLDOFF=$(HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE) MOVED_CYCLES=$(MOVED_CYCLES)
+SHIFTER_PARAMETERS := HOLDOFF=$(HOLDOFF) TAKEBACK_HOLDOFF=$(TAKEBACK_HOLDOFF) PACE=$(PACE) STRIDE=$(STRIDE) MOVED_CYCLES=$(MOVED_CYCLES)
 
 .PHONY: all shifter divider layout extract test function signoff trim-part crossings clean FORCE
 
@@ -72,8 +73,7 @@ $(EXTRACT_DIR)/lynx_core_merged.spice: $(EXTRACT_DIR)/lynx_core.spice scripts/me
 # SHIFTER
 shifter: $(SHIFTER_LIB)
 
-# Rewritten only when the parameters change, so a new HOLDOFF, PACE, STRIDE or MOVED_CYCLES
-# forces a rebuild.
+# Rewritten only when the parameters change, so a new value of any of them forces a rebuild.
 $(SHIFTER_DIR)/parameters: FORCE
 	@mkdir -p $(@D)
 	@echo "$(SHIFTER_PARAMETERS)" | cmp -s - $@ || echo "$(SHIFTER_PARAMETERS)" > $@
@@ -83,7 +83,8 @@ $(SHIFTER_DIR)/parameters: FORCE
 $(SHIFTER_LIB): $(SHIFTER_SOURCES) $(SHIFTER_DIR)/parameters
 	rm -rf $(SHIFTER_DIR)/lynx_shifter_cosim_obj_dir $@
 	ln -sf $(abspath rtl/lynx_shifter_cosim.sv) $(SHIFTER_DIR)/lynx_shifter_cosim.v
-	cd $(SHIFTER_DIR) && ngspice vlnggen -- -Wall -GHOLDOFF=$(HOLDOFF) -GPACE=$(PACE) -GSTRIDE=$(STRIDE) \
+	cd $(SHIFTER_DIR) && ngspice vlnggen -- -Wall -GHOLDOFF=$(HOLDOFF) -GTAKEBACK_HOLDOFF=$(TAKEBACK_HOLDOFF) \
+	  -GPACE=$(PACE) -GSTRIDE=$(STRIDE) \
 	  -GMOVED_CYCLES=$(MOVED_CYCLES) \
 	  lynx_shifter_cosim.v $(abspath rtl/lynx_shifter.sv) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }

@@ -3,6 +3,7 @@
 module lynx_shifter #(
   parameter int SEGMENTS = 16,
   parameter int HOLDOFF  = 16,  // reversal hold-off, cycles
+  parameter int TAKEBACK_HOLDOFF = 128,  // add hold-off after a remove that takes back an add, cycles
   parameter int PACE     = 16,  // minimum spacing of flag-only moves, cycles
   parameter int STRIDE   = 4,   // minimum spacing of window moves, cycles
   parameter int MOVED_CYCLES = 16  // length of the moved window after a code move, cycles
@@ -19,7 +20,8 @@ module lynx_shifter #(
   output logic                moved  // high for MOVED_CYCLES cycles after each code move
 );
 
-  localparam int HOLDOFF_BITS = $clog2(HOLDOFF + 1);
+  localparam int HOLDOFF_MAX  = TAKEBACK_HOLDOFF > HOLDOFF ? TAKEBACK_HOLDOFF : HOLDOFF;
+  localparam int HOLDOFF_BITS = $clog2(HOLDOFF_MAX + 1);
   localparam int PACE_BITS    = $clog2(PACE + 1);
   localparam int STRIDE_BITS  = $clog2(STRIDE + 1);
   localparam int MOVED_BITS   = MOVED_CYCLES > 1 ? $clog2(MOVED_CYCLES) : 1;
@@ -39,6 +41,7 @@ module lynx_shifter #(
   logic add_ready, remove_ready;
   logic add_held, remove_held;
   logic add, remove;
+  logic takeback;
 
   // The window comparators see VOUT itself, so they win over the clamp flags, which
   // lag while the amplifier recovers from a code step.
@@ -61,6 +64,11 @@ module lynx_shifter #(
   assign add    = ~freeze & add_ready & ~add_held & ~code[SEGMENTS-1];
   assign remove = ~freeze & remove_ready & ~remove_held & code[0];
 
+  // A remove inside an add's hold-off (HIGH with BOTTOM) takes back a segment larger than
+  // the load. M0 then climbs from its floor, and at light load VOUT rings below VLO for
+  // up to about 1 us, so adds wait longer. Removes that follow do not cut the wait short.
+  assign takeback = remove & last_add & (holdoff_count != 0);
+
   // CODE AND TIMERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -71,7 +79,12 @@ module lynx_shifter #(
       last_add      <= 1'b0;
     end else if (add || remove) begin
       code          <= add ? {code[SEGMENTS-2:0], 1'b1} : {1'b0, code[SEGMENTS-1:1]};
-      holdoff_count <= HOLDOFF_BITS'(HOLDOFF);
+      if (takeback)
+        holdoff_count <= HOLDOFF_BITS'(TAKEBACK_HOLDOFF);
+      else if (remove & ~last_add & (holdoff_count > HOLDOFF_BITS'(HOLDOFF)))
+        holdoff_count <= holdoff_count - 1'b1;
+      else
+        holdoff_count <= HOLDOFF_BITS'(HOLDOFF);
       pace_count    <= PACE_BITS'(PACE - 1);
       stride_count  <= STRIDE_BITS'(STRIDE - 1);
       last_add      <= add;

@@ -2,6 +2,7 @@
 
 module lynx_shifter_cosim #(
   parameter int HOLDOFF = 16,
+  parameter int TAKEBACK_HOLDOFF = 128,
   parameter int PACE    = 16,
   parameter int STRIDE  = 4,
   parameter int MOVED_CYCLES = 16
@@ -13,6 +14,7 @@ module lynx_shifter_cosim #(
   lynx_shifter #(
     .SEGMENTS(16),
     .HOLDOFF (HOLDOFF),
+    .TAKEBACK_HOLDOFF(TAKEBACK_HOLDOFF),
     .PACE    (PACE),
     .STRIDE  (STRIDE),
     .MOVED_CYCLES(MOVED_CYCLES)

@@ -8,11 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "shifter_cosim.sp"
 LIBRARY = ROOT / "build" / "shifter" / "lynx_shifter_cosim.so"
 HOLDOFF = 16
+TAKEBACK_HOLDOFF = 128
 PACE = 16
 STRIDE = 4
 MOVED_CYCLES = 16
 SHORT_MOVED_CYCLES = 11  # a second build, unequal to every other timer
-SAMPLES = 931  # one every 10 ns from 0 to 9300 ns
+SAMPLES = 1201  # one every 10 ns from 0 to 12000 ns
 SEGMENTS = 16
 RESET_FALLS = (373, 380)  # rst_n falls 1 ns after these edges
 FREEZES = ((122, 126), (641, 680))  # edges at which freeze is high
@@ -54,7 +55,7 @@ def simulate(work, build, library, moved_cycles):
     """Build the shifter under `build` with make and run the deck on it."""
     build_run = subprocess.run(
         ["make", "-C", str(ROOT), "shifter", f"BUILD={build}",
-         f"HOLDOFF={HOLDOFF}", f"PACE={PACE}", f"STRIDE={STRIDE}", f"MOVED_CYCLES={moved_cycles}"],
+         f"HOLDOFF={HOLDOFF}", f"TAKEBACK_HOLDOFF={TAKEBACK_HOLDOFF}", f"PACE={PACE}", f"STRIDE={STRIDE}", f"MOVED_CYCLES={moved_cycles}"],
         capture_output=True, text=True, timeout=600,
     )
     assert build_run.returncode == 0, build_run.stdout + build_run.stderr
@@ -383,7 +384,23 @@ def test_high_with_bottom_alone_overrides_add_holdoff(counts):
 
 def test_floor_with_bottom_waits_out_add_holdoff_without_high(counts):
     first_remove = 880 + HOLDOFF + 1
-    assert moves(counts, 880, SAMPLES - 2) == [(880, 10), (first_remove, 9)]
+    assert moves(counts, 880, 960) == [(880, 10), (first_remove, 9)]
+
+
+# TAKE-BACK
+def test_low_alone_waits_out_takeback_holdoff(counts):
+    # the remove at 974 takes back the add at 970; the remove at 990 does not restart the wait
+    first_add = 974 + TAKEBACK_HOLDOFF + 1
+    assert moves(counts, 961, 1120) == [(970, 10), (974, 9), (990, 8), (first_add, 9)]
+
+
+def test_remove_after_holdoff_is_no_takeback(counts):
+    first_add = 1130 + HOLDOFF + 1
+    assert moves(counts, 1121, 1150) == [(1130, 8), (first_add, 9)]
+
+
+def test_low_with_ceil_overrides_takeback_holdoff(counts):
+    assert moves(counts, 1151, SAMPLES - 2) == [(1155, 8), (1160, 9)]
 
 
 # MOVED WINDOW
@@ -437,6 +454,10 @@ def test_moved_windows_over_the_whole_run(moved):
         (850, 854 + n - 1),
         (880, 880 + n - 1),
         (897, 897 + n - 1),
+        (970, 990 + n - 1),
+        (1103, 1103 + n - 1),
+        (1130, 1130 + n - 1),  # 17 edges before the add at 1147: one low edge
+        (1147, 1160 + n - 1),
     ]
 
 

@@ -42,7 +42,13 @@ vrst_n rst_n 0 pwl(
 * (held until edge 767), floor alone (held until 807, then paced), high with bottom alone
 * (through at 854), and floor with bottom but without high (held until 897).
 * Wherever bottom is asserted with floor, as the flags do at the clamp, it is also the
-* override of the earlier sequences.
+* override of the earlier sequences. The removes on high with bottom at 709 and 854 take
+* back an add, so ceil joins low for the adds at 750 and 880 that come inside the longer
+* hold-off after them.
+* From 9700 ns an add at 970 is taken back by high with bottom at 974, high alone removes
+* at 990, and low alone from 1000 waits out the longer hold-off until 1103. A remove on
+* high alone at 1130 is no take-back, so low alone from 1135 adds at 1147. An add taken
+* back at 1155 is followed by low with ceil at 1160, which adds at once.
 vlow low 0 pwl(
 + 0 0 50n 0 50.1n {supply} 710n {supply}
 + 710.1n 0 920n 0 920.1n {supply} 970n {supply}
@@ -62,7 +68,11 @@ vlow low 0 pwl(
 + 7510.1n 0 7900n 0 7900.1n {supply} 7910n {supply}
 + 7910.1n 0 8500n 0 8500.1n {supply} 8510n {supply}
 + 8510.1n 0 8800n 0 8800.1n {supply} 8810n {supply}
-+ 8810.1n 0)
++ 8810.1n 0 9700n 0 9700.1n {supply} 9710n {supply}
++ 9710.1n 0 10000n 0 10000.1n {supply} 11040n {supply}
++ 11040.1n 0 11350n 0 11350.1n {supply} 11480n {supply}
++ 11480.1n 0 11600n 0 11600.1n {supply} 11610n {supply}
++ 11610.1n 0)
 vhigh high 0 pwl(
 + 0 0 710n 0 710.1n {supply} 880n {supply}
 + 880.1n 0 1160n 0 1160.1n {supply} 1200n {supply}
@@ -76,14 +86,21 @@ vhigh high 0 pwl(
 + 6820.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
 + 7100.1n 0 7520n 0 7520.1n {supply} 7680n {supply}
 + 7680.1n 0 8540n 0 8540.1n {supply} 8550n {supply}
-+ 8550.1n 0)
++ 8550.1n 0 9740n 0 9740.1n {supply} 9750n {supply}
++ 9750.1n 0 9900n 0 9900.1n {supply} 9910n {supply}
++ 9910.1n 0 11300n 0 11300.1n {supply} 11310n {supply}
++ 11310.1n 0 11550n 0 11550.1n {supply} 11560n {supply}
++ 11560.1n 0)
 vceil ceil 0 pwl(
 + 0 0 980n 0 980.1n {supply} 1020n {supply}
 + 1020.1n 0 2200n 0 2200.1n {supply} 3040n {supply}
 + 3040.1n 0 3810n 0 3810.1n {supply} 4020n {supply}
 + 4020.1n 0 4420n 0 4420.1n {supply} 4660n {supply}
 + 4660.1n 0 5010n 0 5010.1n {supply} 5310n {supply}
-+ 5310.1n 0)
++ 5310.1n 0 7500n 0 7500.1n {supply} 7510n {supply}
++ 7510.1n 0 8800n 0 8800.1n {supply} 8810n {supply}
++ 8810.1n 0 11600n 0 11600.1n {supply} 11610n {supply}
++ 11610.1n 0)
 vfloor floor 0 pwl(
 + 0 0 750n 0 750.1n {supply} 880n {supply}
 + 880.1n 0 3200n 0 3200.1n {supply} 3730n {supply}
@@ -101,7 +118,9 @@ vbottom bottom 0 pwl(
 + 880.1n 0 7090n 0 7090.1n {supply} 7100n {supply}
 + 7100.1n 0 8540n 0 8540.1n {supply} 8550n {supply}
 + 8550.1n 0 8820n 0 8820.1n {supply} 8980n {supply}
-+ 8980.1n 0)
++ 8980.1n 0 9740n 0 9740.1n {supply} 9750n {supply}
++ 9750.1n 0 11550n 0 11550.1n {supply} 11560n {supply}
++ 11560.1n 0)
 vfreeze freeze 0 pwl(
 + 0 0 1220n 0 1220.1n {supply} 1270n {supply}
 + 1270.1n 0 6410n 0 6410.1n {supply} 6810n {supply}
@@ -111,7 +130,7 @@ vfreeze freeze 0 pwl(
 
 .control
 set num_threads=1
-tran 10n 9300n
+tran 10n 12000n
 
 * CODE AND MOVED SAMPLES
 * linearize samples every 10 ns, half a period after each edge, where the code is settled.
