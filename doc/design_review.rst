@@ -437,17 +437,16 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
        ss_cold, 1.7 V at tt) against the floor clamp's gain of 20, and M0 takes 60 to
        100 ns to come back when the load returns.
      - breaks load_return
-     - Floor clamp gain 100. In the CI run the return is 1.276 V at tt and 1.248 V at
-       ff_hot. ss_cold stays at 1.20 V because the release still leaves VOUT near 1.5 V
-       when the return begins.
-     - ``load_return_vout_min``, missed at ss_cold and ff_hot and listed
+     - Floor clamp gain 100. In the CI run of 3745878 the return is 1.278 V at tt and
+       1.258 V at ff_hot. ss_cold stays at 1.17 V because the release still leaves VOUT
+       near 1.5 V when the return begins.
+     - ``load_return_vout_min``, missed at ss_cold and listed
    * - W2
      - The code kept toggling 4 us after a release (span 1 to 2).
      - breaks the release rows
      - The clamp and the floor gain together: span 0 and VOUT within 1.346 to 1.352 V at
-       tt and ss_cold. At ff_hot the CI run gave a span of 1 and 1.450 V.
-     - ``release_code_still``, ``release_vout_min``, ``release_vout_max``; the ff_hot
-       misses are listed
+       every corner in the CI run of 3745878.
+     - ``release_code_still``, ``release_vout_min``, ``release_vout_max``
    * - V2
      - A faster window walk (stride 2, or removes every 2 cycles) lowers the release
        peak but breaks the step at tt (1.105 V) or the return at ss_cold (0.939 V).
@@ -465,3 +464,9 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
        ff_hot. At tt (1.49 V) the peak comes within 0.3 us after reset is released,
        before the first add (function plot at tt); ss_cold gives 1.47 V.
      - ``powerup_vout_max``, missed at tt and ss_cold and listed; ``bias_startup``
+   * - L1
+     - From power-up at 0.5 mA, HIGH with BOTTOM took back each add of a segment larger
+       than the load, and the code cycled.
+     - breaks loop-running PSR at light load
+     - Adds wait 128 cycles after a take-back.
+     - ``load_step`` light-load rows

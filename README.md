@@ -35,7 +35,7 @@ Every analog block is a transistor schematic, the shifter is SystemVerilog run i
 | window_comparator | circuits/window_comparator.spice | StrongARM latch and SR latch |
 | bias | circuits/bias.spice | constant-gm generator with start-up |
 | clock_buffer | circuits/clock_buffer.spice | clock pin to the latches and the bridge |
-| shifter | rtl/lynx_shifter.sv | thermometer shifter with hold-off, pacing and freeze, and a MOVED flag for 16 cycles after each code move (not used by this core); HIGH with BOTTOM overrides the hold-off of a removal, LOW with CEIL that of an add |
+| shifter | rtl/lynx_shifter.sv | thermometer shifter with hold-off, pacing and freeze, and a MOVED flag for 16 cycles after each code move (not used by this core); HIGH with BOTTOM overrides the hold-off of a removal, LOW with CEIL that of an add; a removal that takes back an add this way holds the next add for 128 cycles |
 
 ## Ports
 
@@ -52,12 +52,12 @@ Every analog block is a transistor schematic, the shifter is SystemVerilog run i
 
 ## Results
 
-The figures below are schematic unless marked extracted, from the clean-clone CI run of commit 794b756 (`bash .ci/run`, which runs `signoff run` on `signoff/lynx_rail.toml` and `signoff/lynx_core.toml`) at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). That run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
+The figures below are schematic unless marked extracted, from the clean-clone CI run of commit 3745878 (`bash .ci/run`, which runs `signoff run` on `signoff/lynx_rail.toml` and `signoff/lynx_core.toml`) at the three corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). That run leaves the whole table in `build/signoff/lynx_rail/spec/table.md`.
 
 | Row | Specification | Result (schematic) | Where | Status |
 |---|---|---|---|---|
-| Whole circuit from power-up, settled VOUT at 0.5, 5, 10 mA, tt | 1.31 to 1.39 V | 1.351 to 1.361 V | `function`, tt | met |
-| Same at every corner | 1.31 to 1.39 V | 1.331 to 1.361 V | `function`, ss_cold | met |
+| Whole circuit from power-up, settled VOUT at 0.5, 5, 10 mA, tt | 1.31 to 1.39 V | 1.348 to 1.364 V | `function`, tt | met |
+| Same at every corner | 1.31 to 1.39 V | 1.347 to 1.364 V | `function`, tt | met |
 | Phase margin, 50 pF to 2 nF, 0.5 to 10 mA, every in-range code | at least 45 deg | 52.4 deg | `loop_gain`, ss_cold 50 pF 2 mA | met |
 | Phase margin over 10 mismatch samples (project row) | at least 45 deg | 55.1 deg | `loop_gain`, tt 50 pF 10 mA | met |
 | PSR at 1 MHz, loop running | at most -25 dB | -41.7 to -25.9 dB | `psr`, tt 10 mA | met |
@@ -65,11 +65,14 @@ The figures below are schematic unless marked extracted, from the clean-clone CI
 | Same at 2 and 5 mA as well (design notes, not rerun with the present divider) | | -31.3 dB at worst | `psr_frozen`, ss_cold 5 mA | |
 | Same over 10 mismatch samples, 10 mA (project row) | at most -25 dB | -42.9 to -27.6 dB | `psr_frozen`, tt | met |
 | PSR at 10 MHz, code frozen (stretch) | at most -20 dB | -35.6 to -14.7 dB | `psr`, ss_cold 10 mA | missed at tt and ss_cold 10 mA |
-| Minimum VOUT, 0.5 to 10 mA in 1 us | at least 1.25 V | 1.179 V | `load_step`, ff_hot | missed at ff_hot (met at tt, 1.310 V, and ss_cold, 1.296 V) |
-| Minimum VOUT as the load returns to 10 mA right after the last removal of a release (project row) | at least 1.25 V | 1.200 to 1.276 V | `load_step`, ss_cold | missed at ss_cold and ff_hot (1.248 V) |
-| Code span over the last 4 us of 8 us at 0.5 mA after a release from 10 mA (project row) | 0 | 0 to 1 | `load_step`, ff_hot | missed at ff_hot |
-| VOUT over the same 4 us (project row) | 1.31 to 1.39 V | 1.323 to 1.450 V | `load_step`, ff_hot | max missed at ff_hot |
-| Mean VOUT with the code found at 1.8 V and 27 C kept | 1.31 to 1.39 V | 1.352 to 1.361 V | `regulation`, ff_hot | met |
+| Minimum VOUT, 0.5 to 10 mA in 1 us, from the light-load state that follows power-up | at least 1.25 V | 1.179 V | `load_step`, ff_hot | missed at ff_hot (met at tt, 1.308 V, and ss_cold, 1.317 V) |
+| Minimum VOUT as the load returns to 10 mA right after the last removal of a release (project row) | at least 1.25 V | 1.170 to 1.278 V | `load_step`, ss_cold | missed at ss_cold (met at ff_hot, 1.258 V) |
+| Code span over the last 4 us of 8 us at 0.5 mA after a release from 10 mA (project row) | 0 | 0 | `load_step`, every corner | met |
+| VOUT over the same 4 us (project row) | 1.31 to 1.39 V | 1.346 to 1.352 V | `load_step`, tt | met |
+| PSR at 1 MHz at 0.5 mA, loop running, the code reached from power-up (project row) | at most -25 dB | -31.1 to -25.9 dB | `load_step`, ss_cold | met |
+| Code span over that 2 us ripple record (project row) | 0 | 0 | `load_step`, every corner | met |
+| VOUT over the same record (project row) | 1.31 to 1.39 V | 1.347 to 1.352 V | `load_step`, ss_cold and ff_hot | met |
+| Mean VOUT with the code found at 1.8 V and 27 C kept | 1.31 to 1.39 V | 1.352 to 1.364 V | `regulation`, ff_hot | met |
 | Setpoint error after trim, 20 mismatch samples | within 10 mV | -2.1 to +2.4 mV | `trim`, tt | met |
 | Setpoint error before trim (code 16) | printed | -2.0 to +7.3 mV | `trim`, tt | |
 | Quiescent current at 0.5 mA | at most 320 uA | 309.4 uA | `quiescent`, tt | met |
@@ -83,25 +86,25 @@ The figures below are schematic unless marked extracted, from the clean-clone CI
 | Same over 10 mismatch samples (project row) | within 10 mV | -249.7 mV | `replica_dc`, tt 0.5 mA | missed |
 | Comparator cycles asserted at the frozen settled point (project row) | 0 | 0 | `window_margin`, every corner | met |
 | Same over 10 mismatch samples (project row) | 0 | 0 | `window_margin`, tt, 30 sample runs | met |
-| Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.428 V | `regulation`, ff_hot | met |
-| Same at 50 pF (project row) | at most 1.45 V | 1.692 V | `light_step`, ff_hot | missed (met at ss_cold, 1.413 V) |
+| Maximum VOUT after a fast 0.5 to 1 mA step, 500 pF (project row) | at most 1.45 V | 1.415 V | `regulation`, ff_hot | met |
+| Same at 50 pF (project row) | at most 1.45 V | 1.681 V | `light_step`, ff_hot | missed at ff_hot and tt (met at ss_cold, 1.400 V) |
 | Maximum VOUT from power-up until the first load has settled (project row) | at most 1.45 V | 1.446 to 1.492 V | `function`, tt | missed at tt and ss_cold (1.473 V) |
-| Maximum VOUT after a release from 10 to 0.5 mA in 100 ns (project stretch row) | at most 1.45 V | 1.591 to 1.687 V | `load_step`, tt | printed, gates nothing |
+| Maximum VOUT after a release from 10 to 0.5 mA in 100 ns (project stretch row) | at most 1.45 V | 1.585 to 1.687 V | `load_step`, tt | printed, gates nothing |
 | Maximum VOUT after a release from 10 to 0.5 mA with a 1 us edge (project stretch row) | at most 1.45 V | 1.450 to 1.578 V | `function`, ss_cold | printed, gates nothing |
-| Segment code span over the last 2 us of each settled load (project row) | 0 | 0 to 2 | `function`, ss_cold | missed at tt (1) and ss_cold |
+| Segment code span over the last 2 us of each settled load (project row) | 0 | 0 to 2 | `function`, tt 5 mA | missed at tt, 5 mA |
 | Ceiling less one segment less 1.125 x FLOOR (project row) | at least 0.3 mA | 0.507 to 0.895 mA | `remove_budget`, ff_hot | met |
 | Phase margin on the extracted core, 50 pF and 2 nF, 0.5 and 10 mA | at least 45 deg | 32.1 deg (extracted) | `loop_gain` in `signoff/lynx_core.toml`, ff_hot 50 pF 10 mA | missed until the core is drawn again |
 | PSR at 1 MHz, code frozen, on the extracted core | at most -25 dB | -33.1 to -29.8 dB (extracted) | `psr_frozen` in `signoff/lynx_core.toml`, ss_cold 0.5 mA | met |
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
-Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. Four earlier amplifier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB (design notes). The present amplifier was sized against a behavioural transconductor of 0.3 mS + 0.12 mS per mA of load, and its gm follows the load through the load copy; with it every PSR row is met on the schematic and the frozen rows on the extracted core too. A clamp that holds VINT near its own 1 us average during code moves and load ramps, a stronger floor clamp and a reset tie (design notes, load step with the rejecting enhancer) bring the load step to 1.25 V at tt and ss_cold and settle the code after a release there. The step at ff_hot, the return at ss_cold and ff_hot, power-up at tt and ss_cold and the code's stillness at light load still miss: the first segment (up to 2.1 mA) is larger than a light load, and graded first segments are the next attempt. `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result of the first cut, failures too, and the crossings were not rerun with this amplifier. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. Four earlier amplifier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB (design notes). The present amplifier was sized against a behavioural transconductor of 0.3 mS + 0.12 mS per mA of load, and its gm follows the load through the load copy; with it every PSR row is met on the schematic and the frozen rows on the extracted core too. A clamp that holds VINT near its own 1 us average during code moves and load ramps, a stronger floor clamp and a reset tie (design notes, load step with the rejecting enhancer) bring the load step to 1.25 V at tt and ss_cold. The load-step bench starts from power-up and holds 0.5 mA before the step. There a removal that takes back an add holds the next add for 128 cycles (design notes, light load after power-up), so the code settles and stays still at every corner, with the loop-running PSR at 1 MHz at -25.9 dB at worst. The step at ff_hot, the return at ss_cold, power-up at tt and ss_cold, the 50 pF light step and the code's stillness at 5 mA at tt still miss. At ff_hot the first segment (up to 2.1 mA) is larger than the load when LOW first adds it, and graded first segments are the next attempt. `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result of the first cut, failures too, and the crossings were not rerun with this amplifier. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
 
 ![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
 
 ## Core layout
 
-The core is drawn in Magic by `make layout` (`layout/lynx_core.tcl`) and checked alone by `signoff run signoff/lynx_core.toml`, which extracts capacitance only and simulates Magic's extraction with the parallel fingers merged into one instance each (`make extract`). With the load-scaled amplifier and the load copy placed by the same script, `signoff run signoff/lynx_core.toml --only drc,lvs` passes both checks, and the core measures 694.7 um x 761.5 um (0.529 mm2), with the reset tie and the wider floor clamp of this revision. The frozen PSR on the extracted core is -29.8 dB at worst and meets its row, but the phase margin falls to 32.1 degrees (ff_hot, 50 pF, 10 mA, CI run of 794b756), mostly through VINT's 747 fF of wiring, so the core must be drawn again (design notes, drawn core with the new amplifier). The strap drop given for the first drawing (14.6 mV at 10 mA) was not recomputed for this one. The whole-circuit benches simulate the core's schematic. The VINT clamp is not drawn; it sits beside the bias as a schematic block, and the extracted core's benches simulate it from its netlist.
+The core is drawn in Magic by `make layout` (`layout/lynx_core.tcl`) and checked alone by `signoff run signoff/lynx_core.toml`, which extracts capacitance only and simulates Magic's extraction with the parallel fingers merged into one instance each (`make extract`). With the load-scaled amplifier and the load copy placed by the same script, `signoff run signoff/lynx_core.toml --only drc,lvs` passes both checks, and the core measures 694.7 um x 761.5 um (0.529 mm2), with the reset tie and the wider floor clamp of this revision. The frozen PSR on the extracted core is -29.8 dB at worst and meets its row, but the phase margin falls to 32.1 degrees (ff_hot, 50 pF, 10 mA, CI run of 3745878), mostly through VINT's 747 fF of wiring, so the core must be drawn again (design notes, drawn core with the new amplifier). The strap drop given for the first drawing (14.6 mV at 10 mA) was not recomputed for this one. The whole-circuit benches simulate the core's schematic. The VINT clamp is not drawn; it sits beside the bias as a schematic block, and the extracted core's benches simulate it from its netlist.
 
 ![Drawn core](doc/lynx_core_layout.png)
 

@@ -623,10 +623,63 @@ The release rows were met at every corner in `signoff sim` on the circuit withou
 
 ### Where the load step stands
 
-The clean-clone CI run of 794b756 (`bash .ci/run`) gives a step minimum of 1.310 V at tt, 1.296 V at ss_cold and 1.179 V at ff_hot, and a return minimum of 1.276, 1.200 and 1.248 V. After the second release the code span is 0 at tt and ss_cold, with VOUT within 1.346 to 1.352 V, and 1 at ff_hot, where VOUT reaches 1.450 V. In `signoff sim` on the same circuit without the VINT clamp's reset switch (closed in this bench) the ff_hot figures were 1.184 V for the step, 1.257 V for the return and a span of 0, so at ff_hot the order of the shifter's moves still turns on small changes, as the earlier review found. The step at ff_hot, the return at ss_cold and ff_hot and the ff_hot release rows stand in `signoff/pending`.
+The clean-clone CI run of 794b756 (`bash .ci/run`), on the bench that then started the step from the operating point at code 0, gives a step minimum of 1.310 V at tt, 1.296 V at ss_cold and 1.179 V at ff_hot, and a return minimum of 1.276, 1.200 and 1.248 V. After the second release the code span is 0 at tt and ss_cold, with VOUT within 1.346 to 1.352 V, and 1 at ff_hot, where VOUT reaches 1.450 V. In `signoff sim` on the same circuit without the VINT clamp's reset switch (closed in this bench) the ff_hot figures were 1.184 V for the step, 1.257 V for the return and a span of 0, so at ff_hot the order of the shifter's moves still turns on small changes, as the earlier review found. The step at ff_hot, the return at ss_cold and ff_hot and the ff_hot release rows stand in `signoff/pending`.
 
 At ff_hot the sequence is unchanged in kind. The amplifier at its light-load bias lets VOUT fall about 40 mV before M0 has followed the ramp, so LOW adds a 2.1 mA segment at 1.2 mA of load. The first segment's size is the larger part of that, as in the 50 pF light step, and graded first segments are the next attempt. At ss_cold the release leaves VOUT near 1.52 V with M0 off when the return begins. The release peaks are printed as stretch rows: 1.59 to 1.69 V after the 100 ns release and 1.45 to 1.58 V after a 1 us release (`function`).
 
 The function plot at tt (doc/function_tt.png, `scripts/plot_function.py` on 794b756, schematic) was redrawn on these netlists and now runs on through the 1 us release. VOUT peaks near 1.49 V just after reset release, the code toggles between 0 and 1 for the whole 0.5 mA load, VOUT dips to about 1.14 V at the 5 mA step (a 0.2 us edge, which no row bounds) before the code settles at 2, the code settles at 6 at 10 mA, and the 1 us release peaks near 1.50 V.
 
 Seen in the same run and not looked into: the loop-running PSR at 1 MHz at tt and 10 mA came out at -25.9 dB, against -29.4 dB at the worst point before the clamp, while the frozen figure there is -34.4 dB. By guess the code moves during that record, but the waveforms were not read. Every whole-circuit transient took longer (function 833 to 924 s of CPU, load_step 691 to 743 s), and CI took 227 CPU minutes against 187 before.
+
+## Light load after power-up
+
+The `load_step` bench now starts from power-up: the supply ramps in 1 us, reset is released at 2 us, 0.5 mA is held until 8.5 us with 10 mV of 1 MHz ripple on the supply from 5 to 8 us, and the step, the fast release and the return follow. Project rows hold the loop-running rejection, the code span and VOUT's range over the last 2 us of the ripple. On the netlists of 3f6e43e (`signoff sim signoff/lynx_rail.toml load_step --corner C`, schematic) the code never settled at 0.5 mA:
+
+| Corner | Code span | VOUT over the record | PSR at 1 MHz | Step from this state |
+|---|---|---|---|---|
+| tt | 1 | 1.298 to 1.401 V | -17.1 dB | 1.149 V |
+| ss_cold | 2 | 1.273 to 1.397 V | -4.2 dB | 1.206 V |
+| ff_hot | 1 | 1.325 to 1.452 V | -15.9 dB | 1.175 V |
+
+The loop-running PSR bench and the old load-step bench both start at their load from the operating point, where code 0 happens to stay still, so neither saw it.
+
+### Cause
+
+The deck was rerun alone in ngspice at each corner with VG, VINT, VHP, SG, the flags and the code written out. At tt, when reset is released, VINT falls from 1.33 to 0.99 V within 15 ns, VHP follows it to about 0.87 V, and VOUT rises to 1.61 V. M0 goes to its floor, and VOUT then falls through VLO with BOTTOM still asserted, so LOW adds the first segment at 2.58 us. Why VINT falls is not measured. By guess it is the VINT clamp's pair, which switches on with RST_N and sinks from VINT until its mirrors settle.
+
+From then on the code cycles every 230 ns. The add lifts VINT by 0.2 V and VOUT past VHI, and HIGH with BOTTOM takes the segment back 50 to 70 ns later. VG is then at 1.20 to 1.29 V against 1.045 V at 0.5 mA, so M0 is nearly off, and VOUT falls to 1.28 to 1.30 V. LOW is asserted when the 16-cycle hold-off ends, and the window adds again. At ss_cold the cycle runs through codes 0, 1, 2, 1 and 0. The segment taken back is larger than the load (about 1.5 mA at tt), and M0 at code 0 and light load takes 0.4 us or more to climb back from its floor. In the scratch run with the short floor clamp mirror (below), VHP sat about 20 mV above VREF while VINT recovered, against about 22 mV of error at VFB, and VG moved only 30 mV in 300 ns, so the VHP input holds M0 back.
+
+### Candidates
+
+Each candidate was a scratch copy of the deck and netlists above, rerun in ngspice. Figures are the code span over the ripple record at tt, ss_cold and ff_hot.
+
+| Case | Span | PSR at 1 MHz (dB) | Notes |
+|---|---|---|---|
+| Rint 100 kOhm, so that VINT reaches VOUT at code 0 | 1, 2, 0 | -18.3, -1.4, -19.4 | VINT still fell to 1.03 V at reset release |
+| no window add while BOTTOM is asserted | 1, 2, - | -19.4, -6.3, - | BOTTOM clears 150 to 200 ns after the take-back, long before VOUT is back |
+| floor clamp mirror at l = 0.15 um (XNDF 0.42 um, XPDF 42 um), about 16 times less gate on XF | 1, 2, 1 | -20.4, -16.0, -14.9 | after each take-back VG stayed within 45 mV of its 0.5 mA point, but VOUT still fell through VLO |
+| high-pass corner raised four times for 16 cycles after each move (ideal switch on MOVED), with and without that clamp | 1, 2, - | -13.5 to -15.3, -3.5, - | by guess, the corner is back down long before M0 has climbed |
+| add hold-off of 64 cycles after every remove with BOTTOM | 0, 0, 0 | -30.7, -26.0, -31.1 | settled here, but the function bench at ss_cold still moved at 0.5 mA, and the return after the fast release fell to 0.740 V at ss_cold |
+| as above, with the short floor clamp mirror | 0, 0, 0 | -26.7, -26.0, -31.3 | step 1.305, 1.314 and 1.246 V |
+
+The 64-cycle form was built and run through `signoff sim` on the load-step, function, regulation, light-step and PSR benches. Two things failed. In the function bench at ss_cold, VOUT rang about its settled point with a period of about 400 ns after each take-back, and LOW came back 650 ns after it, so the code still moved at 0.5 mA (span 1). In the return, the release's own removals all came with BOTTOM, so every add waited for CEIL while the load rose, and VOUT fell to 0.740 V at ss_cold.
+
+### Fix
+
+The shifter now tells a take-back from other removals. A remove that comes inside an add's hold-off, which only HIGH with BOTTOM can force, is a take-back, and adds then wait TAKEBACK_HOLDOFF cycles (128, 1.28 us) unless LOW comes with CEIL. Removes that follow a take-back do not cut the wait short. The removals of a release follow removals, not adds, so they keep the 16-cycle hold-off and the return is not held back. At ss_cold, scratch runs of the load-step and function decks gave the same figures with 96 and 128 cycles, and 128 is kept for the ring there.
+
+In the load-step deck rerun alone with its waveforms written out, the code settles after one take-back at tt and ff_hot and two at ss_cold, by 2.73 us at the latest, and then holds still at 0.5 mA. VOUT dips to 1.256 V at tt and 1.214 V at ss_cold once while it settles, and the peak after reset release (1.61 V at tt in this deck) is unchanged. The table below is from `signoff sim` of 3745878 (schematic), and the clean-clone CI run of 3745878 (`bash .ci/run`, 26 min 47 s and 194 CPU minutes on 8 cores) gave the same figures. The shifter tests in `tests/test_shifter_cosim.py` cover the take-back, the removes after it and the LOW with CEIL override.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code span at 0.5 mA after power-up | 0 | 0 | 0 |
+| VOUT over that record | 1.347 to 1.352 V | 1.347 to 1.348 V | 1.351 to 1.352 V |
+| loop-running PSR at 1 MHz there | -30.7 dB | -25.9 dB | -31.1 dB |
+| load step from that state | 1.308 V | 1.317 V | 1.179 V |
+| load return | 1.278 V | 1.170 V | 1.258 V |
+| release code span, VOUT | 0, 1.346 to 1.352 V | 0, 1.351 V | 0, 1.350 to 1.352 V |
+| function, code span at 0.5, 5 and 10 mA | 0, 2, 0 | 0, 0, 0 | 0, 0, 0 |
+
+The step at ff_hot is unchanged because its minimum comes 90 ns after the take-back, before any hold-off matters. The fast floor clamp mirror lifted it to 1.246 V with the 64-cycle form, and it is left for the core's next drawing, since it changes the drawn core. The peak after reset release and the VINT fall behind it are left too; the power-up row's bench (`function`) is unchanged at 1.492 V at tt.
+
+The function plot at tt (doc/function_tt.png, `scripts/plot_function.py` on 3745878, schematic) was redrawn. The code holds at 0 through the 0.5 mA load after one take-back at about 3.5 us. At 5 mA it settles at 2, runs up to 5 and back at about 8.3 us, and from about 10.9 us moves between 0 and 1 until the 10 mA step, where it settles at 5. Why the code leaves 2 at 5 mA is not measured.
