@@ -1,4 +1,4 @@
-Lynx-rail from power-up at 0.5 mA, with supply ripple, then the step to 10 mA, releases and a return
+Lynx-rail from power-up at 0.5 mA with supply ripple, the step to 10 mA, releases and a return, then a last step with ripple
 
 .include $ROOT/circuits/lynx_core.spice
 .include $ROOT/circuits/lynx_rail.spice
@@ -6,8 +6,10 @@ Lynx-rail from power-up at 0.5 mA, with supply ripple, then the step to 10 mA, r
 
 * SUPPLY AND REFERENCE
 * The supply ramps in 1 us. Once the light load has had 3 us to settle after reset,
-* 10 mV of 1 MHz ripple runs on it for three periods, 5 to 8 us.
+* 10 mV of 1 MHz ripple runs on it for three periods, 5 to 8 us. The same ripple runs
+* again for three periods from 1 us after the last step's edge, timed by the ramp below.
 bsupply vdd_src 0 v = {vdd} * min(time / 1u, 1) + (time > 5u && time < 8u ? 10m * sin(2 * pi * 1e6 * (time - 5u)) : 0)
++ + (v(ramp) > 12.1 && v(ramp) < 15.1 ? 10m * sin(2 * pi * (v(ramp) - 12.1)) : 0)
 rsupply vdd_src vdd 0.5
 vref_src vref_src 0 pwl(0 0 1u 1.2)
 rref vref_src vref 1k
@@ -33,29 +35,31 @@ vtrim0 trim0 0 0
 * release leaves the shifter removing segments after the load has gone, so code 0 is its
 * last removal and the return starts within that hold-off. From the end of the return
 * the load stays at 10 mA for 1 us while the code settles, then is released to 0.5 mA in
-* 100 ns and held there for 8 us.
+* 100 ns and held there for 8 us. It then steps to 10 mA again with a 1 us edge, from
+* that settled light load, and stays there for the ripple.
 iload vout 0 pwl(0 0 1u 0 1.5u 0.5m 8.5u 0.5m 9.5u 10m 10.5u 10m 10.6u 0.5m)
 cload vout 0 {cload}
 
 * RETURN AND SECOND RELEASE
 * The ramp rises 1 V/us from the trigger, so it times the return (0 to 1), the hold at
-* 10 mA (1 to 2), the release (2 to 2.1) and the hold at 0.5 mA (2.1 to 10.1).
+* 10 mA (1 to 2), the release (2 to 2.1), the hold at 0.5 mA (2.1 to 10.1), the last
+* step (10.1 to 11.1) and the hold at 10 mA with the ripple from 12.1 to 15.1.
 bfire fire 0 v = (v(fire_held) > 0.5 || (time > 10.6u && v(xdut.d1) < 0.5 * {vdd})) ? 1 : 0
 rfire fire fire_held 1k
 cfire fire_held 0 1p
 bramp 0 ramp i = 1m * v(fire_held)
 cramp ramp 0 1n
 rramp ramp 0 1g
-breturn vout 0 i = 9.5m * (min(max(v(ramp), 0), 1) - min(max((v(ramp) - 2) / 0.1, 0), 1))
+breturn vout 0 i = 9.5m * (min(max(v(ramp), 0), 1) - min(max((v(ramp) - 2) / 0.1, 0), 1) + min(max(v(ramp) - 10.1, 0), 1))
 
 xdut vdd 0 vout vref clk rst_n freeze trim0 trim1 trim2 trim3 trim4 lynx_rail supply={vdd}
 
 .control
 set num_threads=1
-save v(vout) v(vdd) v(level) v(fire_held) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+save v(vout) v(vdd) v(level) v(fire_held) v(ramp) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 + v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.d8) v(xdut.d9) v(xdut.d10) v(xdut.d11) v(xdut.d12)
 + v(xdut.d13) v(xdut.d14) v(xdut.d15) v(xdut.d16)
-tran 1n 22u
+tran 1n 27u
 
 * SEGMENT CODE
 * LEVEL sits at the supply parameter, the dac's high level, and carries none of the
@@ -111,6 +115,26 @@ let release_code_span = release_code_max - release_code_min
 echo "release_code_span = $&release_code_span"
 meas tran release_vout_min min v(vout) from=$&held_start to=$&held_end
 meas tran release_vout_max max v(vout) from=$&held_start to=$&held_end
+
+* 10 MA AFTER THE LAST STEP
+* The last two ripple periods, 2 to 4 us after the step's edge has ended.
+let step_start = return_start + 13.1u
+let step_end = return_start + 15.1u
+meas tran step_code_max max code from=$&step_start to=$&step_end
+meas tran step_code_min min code from=$&step_start to=$&step_end
+let step_code_span = step_code_max - step_code_min
+echo "step_code_span = $&step_code_span"
+let step_phase = 2 * pi * (v(ramp) - 12.1)
+let step_out_sin = v(vout) * sin(step_phase)
+let step_out_cos = v(vout) * cos(step_phase)
+let step_in_sin = v(vdd) * sin(step_phase)
+let step_in_cos = v(vdd) * cos(step_phase)
+meas tran step_osin integ step_out_sin from=$&step_start to=$&step_end
+meas tran step_ocos integ step_out_cos from=$&step_start to=$&step_end
+meas tran step_isin integ step_in_sin from=$&step_start to=$&step_end
+meas tran step_icos integ step_in_cos from=$&step_start to=$&step_end
+let step_psr_1mhz_db = 10 * log10((step_osin^2 + step_ocos^2) / (step_isin^2 + step_icos^2))
+echo "step_psr_1mhz_db = $&step_psr_1mhz_db"
 rusage time
 .endc
 .end

@@ -470,3 +470,9 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
      - breaks loop-running PSR at light load
      - Adds wait 128 cycles after a take-back.
      - ``load_step`` light-load rows
+   * - L2
+     - After a step from light load the slow servo holds VINT near the supply for
+       microseconds.
+     - breaks loop-running PSR after a step
+     - Three integrator boosts broke the return at tt, so none is built.
+     - ``step_psr_1mhz_loop`` and ``step_code_still``, listed

@@ -72,6 +72,8 @@ The figures below are schematic unless marked extracted, from the clean-clone CI
 | PSR at 1 MHz at 0.5 mA, loop running, the code reached from power-up (project row) | at most -25 dB | -31.1 to -25.9 dB | `load_step`, ss_cold | met |
 | Code span over that 2 us ripple record (project row) | 0 | 0 | `load_step`, every corner | met |
 | VOUT over the same record (project row) | 1.31 to 1.39 V | 1.347 to 1.352 V | `load_step`, ss_cold and ff_hot | met |
+| PSR at 1 MHz at 10 mA, loop running, 2 to 4 us after a step from the settled 0.5 mA load with a 1 us edge (project row) | at most -25 dB | -14.1 to -8.9 dB | `load_step`, ss_cold (signoff sim on the netlists of 500085b) | missed at every corner |
+| Code span over that record (project row) | 0 | 0 to 1 | `load_step`, ff_hot (same runs) | missed at ff_hot |
 | Mean VOUT with the code found at 1.8 V and 27 C kept | 1.31 to 1.39 V | 1.352 to 1.364 V | `regulation`, ff_hot | met |
 | Setpoint error after trim, 20 mismatch samples | within 10 mV | -2.1 to +2.4 mV | `trim`, tt | met |
 | Setpoint error before trim (code 16) | printed | -2.0 to +7.3 mV | `trim`, tt | |
@@ -98,7 +100,7 @@ The figures below are schematic unless marked extracted, from the clean-clone CI
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
-Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. Four earlier amplifier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB (design notes). The present amplifier was sized against a behavioural transconductor of 0.3 mS + 0.12 mS per mA of load, and its gm follows the load through the load copy; with it every PSR row is met on the schematic and the frozen rows on the extracted core too. A clamp that holds VINT near its own 1 us average during code moves and load ramps, a stronger floor clamp and a reset tie (design notes, load step with the rejecting enhancer) bring the load step to 1.25 V at tt and ss_cold. The load-step bench starts from power-up and holds 0.5 mA before the step. There a removal that takes back an add holds the next add for 128 cycles (design notes, light load after power-up), so the code settles and stays still at every corner, with the loop-running PSR at 1 MHz at -25.9 dB at worst. The step at ff_hot, the return at ss_cold, power-up at tt and ss_cold, the 50 pF light step and the code's stillness at 5 mA at tt still miss. At ff_hot the first segment (up to 2.1 mA) is larger than the load when LOW first adds it, and graded first segments are the next attempt. `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result of the first cut, failures too, and the crossings were not rerun with this amplifier. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. Four earlier amplifier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB (design notes). The present amplifier was sized against a behavioural transconductor of 0.3 mS + 0.12 mS per mA of load, and its gm follows the load through the load copy; with it every PSR row of the specification is met on the schematic with the load applied from the operating point, and the frozen rows on the extracted core too. After a step from the settled 0.5 mA load to 10 mA the loop-running rejection fails at every corner, because the VINT servo takes microseconds to bring VINT back from the supply (design notes, rejection after a load step). A clamp that holds VINT near its own 1 us average during code moves and load ramps, a stronger floor clamp and a reset tie (design notes, load step with the rejecting enhancer) bring the load step to 1.25 V at tt and ss_cold. The load-step bench starts from power-up and holds 0.5 mA before the step, and it ends with a further step from the settled 0.5 mA load, held at 10 mA with ripple on the supply. There a removal that takes back an add holds the next add for 128 cycles (design notes, light load after power-up), so the code settles and stays still at every corner, with the loop-running PSR at 1 MHz at -25.9 dB at worst. The step at ff_hot, the return at ss_cold, the rejection after a step, power-up at tt and ss_cold, the 50 pF light step and the code's stillness at 5 mA at tt still miss. At ff_hot the first segment (up to 2.1 mA) is larger than the load when LOW first adds it, and graded first segments are the next attempt. `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result of the first cut, failures too, and the crossings were not rerun with this amplifier. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
 
 ![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
 

@@ -26,6 +26,7 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | PSR at 1 MHz, code frozen | 10 mA, worst in-range code | -35.3 | -34.4 | -31.9 | dB | schematic, `psr` |
 | PSR at 1 MHz, loop running | 0.5 and 10 mA, from the operating point | -41.7 | -25.9 to -37.3 | -25.9 | dB | schematic, `psr` |
 | PSR at 1 MHz, loop running | 0.5 mA, the code reached from power-up | -31.1 | -30.7 | -25.9 | dB | schematic, `load_step` |
+| PSR at 1 MHz, loop running | 10 mA, 2 to 4 us after a step from the settled 0.5 mA load with a 1 us edge | -14.1 | -14.1 | -8.9 | dB | schematic, `load_step`, signoff sim on the netlists of 500085b |
 | PSR at 10 MHz, code frozen | 0.5 and 10 mA | -35.6 | -19.4 to -35.6 | -14.7 | dB | schematic, `psr` |
 | Enhancer phase margin | every in-range code, 50 pF to 2 nF | | 54.7 | 52.4 | deg | schematic, `loop_gain` |
 | PSR at 1 MHz, code frozen | 0.5 and 10 mA, worst in-range code, drawn core | -33.1 | -31.3 to -33.1 | -29.8 | dB | extracted, `psr_frozen` |
@@ -37,7 +38,7 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | Peak output from power-up until the first 0.5 mA load settles | supply and reference ramped over 2 us | 1.446 | 1.492 | 1.492 | V | schematic, `function` |
 | Bias start-up | from all-zero, from the start of the 1 us supply ramp | | 0.74 | 0.92 | us | schematic, `bias_startup` |
 
-The PSR rows of the specification (-25 dB at 1 MHz) are met on the schematic at every corner, and the frozen ones on the drawn core. The drawn core's phase margin (at least 45 degrees) is not met until the core is drawn again. The load-step row (at least 1.25 V), with the step starting from the light-load state that follows power-up, is met at tt and ss_cold and missed at ff_hot (1.179 V), and the load return (also held to 1.25 V) is missed at ss_cold (1.170 V). At 0.5 mA after power-up the code settles and stays still at every corner. No row of the specification bounds the peak after a release, and the project prints it against 1.45 V. The power-up peak is held to 1.45 V by a project row and is met only at ff_hot.
+The PSR rows of the specification (-25 dB at 1 MHz) are met on the schematic at every corner with the load applied from the operating point, and the frozen ones on the drawn core. After a step from 0.5 to 10 mA the loop-running rejection at 10 mA is only -8.9 to -14.1 dB 2 to 4 us after the edge, because the VINT servo holds VINT near the supply for microseconds, and that project row is not met. The drawn core's phase margin (at least 45 degrees) is not met until the core is drawn again. The load-step row (at least 1.25 V), with the step starting from the light-load state that follows power-up, is met at tt and ss_cold and missed at ff_hot (1.179 V), and the load return (also held to 1.25 V) is missed at ss_cold (1.170 V). At 0.5 mA after power-up the code settles and stays still at every corner. No row of the specification bounds the peak after a release, and the project prints it against 1.45 V. The power-up peak is held to 1.45 V by a project row and is met only at ff_hot.
 
 ## Area
 

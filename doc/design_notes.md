@@ -683,3 +683,47 @@ In the load-step deck rerun alone with its waveforms written out, the code settl
 The step at ff_hot is unchanged because its minimum comes 90 ns after the take-back, before any hold-off matters. The fast floor clamp mirror lifted it to 1.246 V with the 64-cycle form, and it is left for the core's next drawing, since it changes the drawn core. The peak after reset release and the VINT fall behind it are left too; the power-up row's bench (`function`) is unchanged at 1.492 V at tt.
 
 The function plot at tt (doc/function_tt.png, `scripts/plot_function.py` on 3745878, schematic) was redrawn. The code holds at 0 through the 0.5 mA load after one take-back at about 3.5 us. At 5 mA it settles at 2, runs up to 5 and back at about 8.3 us, and from about 10.9 us moves between 0 and 1 until the 10 mA step, where it settles at 5. Why the code leaves 2 at 5 mA is not measured.
+
+## Rejection after a load step
+
+The `load_step` bench now ends with one more step. After the 8 us hold at 0.5 mA that follows the second release, with the code still at 0, the load steps to 10 mA with a 1 us edge and stays there, and 10 mV of 1 MHz ripple runs on the supply from 1 us after the edge. Project rows hold the loop-running rejection and the code span over the last two ripple periods, 2 to 4 us after the edge. The earlier parts of the bench are unchanged, and their figures on the netlists of 500085b match the clean-clone CI run of 3745878. On those netlists (`signoff sim signoff/lynx_rail.toml load_step --corner C`, schematic) the rejection fails at every corner:
+
+| Corner | PSR at 1 MHz, 2 to 4 us after the step | Code span | Code |
+|---|---|---|---|
+| tt | -14.1 dB | 0 | 6 |
+| ss_cold | -8.9 dB | 0 | 13 |
+| ff_hot | -13.5 dB | 1 | 1 and 2 |
+
+The loop-running PSR bench starts at 10 mA from the operating point, where the servo is already at its level, so it never saw this.
+
+### Cause
+
+A scratch copy of the deck started from the operating point at 0.5 mA, stepped the load over 1.5 to 2.5 us and ran the ripple from 3.5 us, with VINT, SG, VG, VHP and the code written out. At ss_cold VINT stood at 1.59 V (VDD 1.615 V, VOUT 1.35 V) from 0.5 us after the edge and was still at 1.54 V 4 us after it, while SG rose from 0.58 to 0.73 V at 0.03 to 0.04 V/us. The rejection over the record was -6.6 dB there, -18.5 dB at tt and -17.0 dB at ff_hot. An operating point of the same deck gives the integrator's tail as 1.23 uA at ss_cold (the replica's bias is 7.4 uA there), so at most 0.056 V/us into its 20 pF. By analysis the measured slope is lower still because 0.24 V across the long, narrow LVT pair does not steer the whole tail. From power-up SG sits at 0.21 V before the step, further from the 0.8 V that the sink needs at 10 mA. While VINT is near the supply the copies have almost no drop across them and the replica's signal is lost.
+
+### Budget
+
+The same scratch deck measured what the servo needs. An ideal current into SG, rising from zero at 60 mV of VINT over VOUT to its full value at 160 mV, gave:
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| landed circuit | -18.5 dB | -6.6 dB | -17.0 dB |
+| 5 uA into SG | | -38.1 dB | |
+| 20 uA into SG | -29.1 dB | -35.6 dB | -33.1 dB |
+| a 5 mS sink above VOUT plus 40 mV, a twentieth of it into SG | | -33.1 dB | |
+| the integrator's tail five times wider, in transistors | | -5.9 dB | |
+
+With 20 uA the code settled before the edge ended at ss_cold and VINT came within 60 mV of VOUT 0.25 us after it. The wider tail raised the slew only to about 0.045 V/us, so a few to 20 uA are needed only while VINT stands well above VOUT.
+
+### Attempts
+
+Each attempt changed only the servo in `circuits/replica.spice` and ran `signoff sim signoff/lynx_rail.toml BENCH --corner C` on the schematic. None is built.
+
+1. A one-sided boost. An NMOS pair (w 1 um, l 1 um) compares VINT with VOUT, and the excess of the VINT side's current over three quarters of the tail is mirrored 20 times into the integrator's PMOS diode, so it charges SG through the integrator's own mirror. In a DC sweep of its first form it gives 1 uA at 70 mV at every corner. A first form drove SG from an LVT PMOS of its own, which leaked 69 nA at ff_hot and moved VINT less VOUT at 10 mA from -27.8 to -41.3 mV (`replica_dc`). Through the integrator's mirror the offset is back within 0.2 mV, but widening that mirror to 4 um, so that it passes more current, cost 7 mV of the same offset, so it stayed at 1 um. The worst phase margin fell by 0.2 to 0.4 degrees (`loop_gain`) and the quiescent current rose from 309.4 to 313.7 uA. The step's rejection was -28.0 dB at tt, -18.6 dB at ss_cold and -30.8 dB at ff_hot, but the return after the fast release fell to 1.152 V at tt and 1.222 V at ff_hot (1.226 V at ss_cold).
+2. The same pair with a second copy on the VOUT side, which lowers SG through a 20 times NMOS once VINT stands about 60 mV below VOUT. The rejection was -34.9, -17.1 and -39.1 dB, and the return 1.182, 1.167 and 1.274 V at tt, ss_cold and ff_hot. In `function` the code at 5 mA moved by one at ss_cold (still before), the function runs took 1130 to 1230 s of CPU against 640 to 680 s before, and the quiescent current was 315.4 uA.
+3. As 2 with a five-unit tail, raising SG from about 20 mV above VOUT and lowering it from about 80 mV below. The rejection was -36.4, -17.3 and -39.8 dB, the return 1.083, 1.147 and 1.263 V, and the code span in `function` 0 at every corner, with 1000 to 1170 s of CPU a run.
+
+Why the return fails was read on the waveforms of attempt 1 in an earlier form of the bench, which held 10 mA for 4 us before the fast release. At tt the servo had caught up by the release (SG at 0.79 V), so the sink pulled VINT down to 0.24 V. When the load came back, VINT rose 0.56 V in 0.1 us, VHP followed it, VG went to 1.66 V with M0 off, and VOUT fell to 1.148 V. The landed circuit meets that row only because its servo has not caught up 1 us after the step, when the release comes. On the landed netlists that earlier bench form gave 1.184 V at tt and 1.207 V at ff_hot.
+
+At ss_cold the rejection stays near -17 dB even once the replica is back on its operating point. In attempt 3's waveforms VINT is within 3 mV of VOUT and the code holds at 9 through the record, yet VINT carries 4.1 mV peak to peak of ripple, against 15.7 mV in attempt 1's run from the operating point, where VINT stood 12 mV above VOUT and the rejection was -35.5 dB. Why the replica's signal is four times smaller there is not measured.
+
+Seen in these runs and not looked into: with attempts 2 and 3 the peak after the 1 us release in `function` fell from 1.45 to 1.58 V to 1.39 to 1.42 V, and the code at 5 mA at tt held still with the first form of attempt 1 and with attempts 2 and 3.
