@@ -44,7 +44,7 @@ Every analog block is a transistor schematic, the shifter is SystemVerilog run i
 | VDD | supply | 1.62 to 1.98 V input |
 | VSS | supply | ground |
 | VOUT | output | 1.35 V, 0.5 to 10 mA |
-| VREF | input | 1.2 V reference |
+| VREF | input | 1.2 V through 1 kOhm or less, with 10 pF or more to ground at the pin; the window fails without the capacitor |
 | CLK | input | 100 MHz clock |
 | RST_N | input | shifter reset, active low (code 0) |
 | FREEZE | input | holds the segment code |
@@ -60,7 +60,7 @@ The figures below are schematic unless marked extracted, from the clean-clone CI
 | Same at every corner | 1.31 to 1.39 V | 1.347 to 1.364 V | `function`, tt | met |
 | Phase margin, 50 pF to 2 nF, 0.5 to 10 mA, every in-range code | at least 45 deg | 52.4 deg | `loop_gain`, ss_cold 50 pF 2 mA | met |
 | Phase margin over 10 mismatch samples (project row) | at least 45 deg | 55.1 deg | `loop_gain`, tt 50 pF 10 mA | met |
-| PSR at 1 MHz, loop running | at most -25 dB | -41.7 to -25.9 dB | `psr`, tt 10 mA | met |
+| PSR at 1 MHz, loop running | at most -25 dB | -41.7 to -25.9 dB | `psr`, tt 10 mA | met on the schematic with the load applied from the operating point, and at 0.5 mA from power-up; at 10 mA after a 0.5 to 10 mA step it fails at every corner; not run on the drawn core |
 | PSR at 1 MHz, code frozen, worst in-range code | at most -25 dB | -35.3 to -29.3 dB | `psr`, ss_cold 0.5 mA | met |
 | Same at 2 and 5 mA as well (design notes, not rerun with the present divider) | | -31.3 dB at worst | `psr_frozen`, ss_cold 5 mA | |
 | Same over 10 mismatch samples, 10 mA (project row) | at most -25 dB | -42.9 to -27.6 dB | `psr_frozen`, tt | met |
@@ -100,7 +100,7 @@ The figures below are schematic unless marked extracted, from the clean-clone CI
 | Model against transistors, PSR at 1 MHz | within 3 dB | | | model not built |
 | Shifter testbench, reset test, flow slack and routing | | | | not built |
 
-Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. Four earlier amplifier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB (design notes). The present amplifier was sized against a behavioural transconductor of 0.3 mS + 0.12 mS per mA of load, and its gm follows the load through the load copy; with it every PSR row of the specification is met on the schematic with the load applied from the operating point, and the frozen rows on the extracted core too. After a step from the settled 0.5 mA load to 10 mA the loop-running rejection fails at every corner, because the VINT servo takes microseconds to bring VINT back from the supply (design notes, rejection after a load step). A clamp that holds VINT near its own 1 us average during code moves and load ramps, a stronger floor clamp and a reset tie (design notes, load step with the rejecting enhancer) bring the load step to 1.25 V at tt and ss_cold. The load-step bench starts from power-up and holds 0.5 mA before the step, and it ends with a further step from the settled 0.5 mA load, held at 10 mA with ripple on the supply. There a removal that takes back an add holds the next add for 128 cycles (design notes, light load after power-up), so the code settles and stays still at every corner, with the loop-running PSR at 1 MHz at -25.9 dB at worst. The step at ff_hot, the return at ss_cold, the rejection after a step, power-up at tt and ss_cold, the 50 pF light step and the code's stillness at 5 mA at tt still miss. At ff_hot the first segment (up to 2.1 mA) is larger than the load when LOW first adds it, and graded first segments are the next attempt. `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result of the first cut, failures too, and the crossings were not rerun with this amplifier. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
+Where a range is given, it runs from the best to the worst figure over the corners and loads; the Where column names the worst. Every row not met or not built stands in `signoff/pending` with its reason. The frozen PSR is taken by an AC analysis at every code that keeps M0 between its flags, and the worst code is reported; the loop-running figure comes from a transient with the loop settled. Four earlier amplifier attempts left the frozen PSR at 10 mA between -1.3 and -6.2 dB (design notes). The present amplifier was sized against a behavioural transconductor of 0.3 mS + 0.12 mS per mA of load, and its gm follows the load through the load copy; with it the frozen PSR rows are met on the schematic and on the extracted core. The loop-running PSR row is met on the schematic with the load applied from the operating point, and at 0.5 mA from power-up; at 10 mA after a 0.5 to 10 mA step it fails at every corner; not run on the drawn core. After that step the VINT servo takes microseconds to bring VINT back from the supply (design notes, rejection after a load step). A clamp that holds VINT near its own 1 us average during code moves and load ramps, a stronger floor clamp and a reset tie (design notes, load step with the rejecting enhancer) bring the load step to 1.25 V at tt and ss_cold. The load-step bench starts from power-up and holds 0.5 mA before the step, and it ends with a further step from the settled 0.5 mA load, held at 10 mA with ripple on the supply. There a removal that takes back an add holds the next add for 128 cycles (design notes, light load after power-up), so the code settles and stays still at every corner, with the loop-running PSR at 1 MHz at -25.9 dB at worst. The step at ff_hot, the return at ss_cold, the rejection after a step, power-up at tt and ss_cold, the 50 pF light step and the code's stillness at 5 mA at tt still miss. At ff_hot the first segment (up to 2.1 mA) is larger than the load when LOW first adds it, and graded first segments are the next attempt. `make crossings` runs each block's shortest bench at the four crossings of supply, temperature and passives that the locked corners leave out, outside CI; doc/crossings.md records every result of the first cut, failures too, and the crossings were not rerun with this amplifier. The plot below comes from `scripts/plot_function.py`, which runs the same `function` bench at tt on the schematic.
 
 ![VOUT and segment code from power-up through 0.5, 5 and 10 mA at tt](doc/function_tt.png)
 

@@ -10,7 +10,7 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | Load current | 0.5 | | 10 | mA |
 | Load capacitance | 0.05 | 0.5 | 2 | nF |
 | Junction temperature | -20 | 27 | 85 | C |
-| Reference VREF | | 1.2 | | V |
+| Reference VREF, 1.2 V through 1 kOhm or less, with 10 pF or more to ground at the pin; the window fails without the capacitor | | 1.2 | | V |
 | Clock CLK | | 100 | | MHz |
 
 ## Characteristics
@@ -35,10 +35,10 @@ Lynx-rail supplies 1.35 V to an optical receiver's transimpedance front end from
 | Minimum output, load returning | 10 mA again in 1 us, right after a 100 ns release to 0.5 mA | 1.278 | 1.278 | 1.170 | V | schematic, `load_step` |
 | Peak output after that release | | 1.585 | 1.687 | 1.687 | V | schematic, `load_step` |
 | Peak output after a release from 10 to 0.5 mA with a 1 us edge | | 1.450 | 1.505 | 1.578 | V | schematic, `function` |
-| Peak output from power-up until the first 0.5 mA load settles | supply and reference ramped over 2 us | 1.446 | 1.492 | 1.492 | V | schematic, `function` |
+| Peak output from power-up until the first 0.5 mA load settles | supply and reference ramped over 2 us, RST_N held low until 1 us after the ramp; released with the supply, the peak is higher (1.749 V at tt in the `function` deck cut at 6 us, on the netlists of 041ea7c) | 1.446 | 1.492 | 1.492 | V | schematic, `function` |
 | Bias start-up | from all-zero, from the start of the 1 us supply ramp | | 0.74 | 0.92 | us | schematic, `bias_startup` |
 
-The PSR rows of the specification (-25 dB at 1 MHz) are met on the schematic at every corner with the load applied from the operating point, and the frozen ones on the drawn core. After a step from 0.5 to 10 mA the loop-running rejection at 10 mA is only -8.9 to -14.1 dB 2 to 4 us after the edge, because the VINT servo holds VINT near the supply for microseconds, and that project row is not met. The drawn core's phase margin (at least 45 degrees) is not met until the core is drawn again. The load-step row (at least 1.25 V), with the step starting from the light-load state that follows power-up, is met at tt and ss_cold and missed at ff_hot (1.179 V), and the load return (also held to 1.25 V) is missed at ss_cold (1.170 V). At 0.5 mA after power-up the code settles and stays still at every corner. No row of the specification bounds the peak after a release, and the project prints it against 1.45 V. The power-up peak is held to 1.45 V by a project row and is met only at ff_hot.
+The frozen PSR rows of the specification (-25 dB at 1 MHz) are met on the schematic at every corner and on the drawn core. The loop-running PSR row is met on the schematic with the load applied from the operating point, and at 0.5 mA from power-up; at 10 mA after a 0.5 to 10 mA step it fails at every corner; not run on the drawn core. After that step the VINT servo holds VINT near the supply for microseconds, and the rejection at 10 mA is only -8.9 to -14.1 dB 2 to 4 us after the edge. The drawn core's phase margin (at least 45 degrees) is not met until the core is drawn again. The load-step row (at least 1.25 V), with the step starting from the light-load state that follows power-up, is met at tt and ss_cold and missed at ff_hot (1.179 V), and the load return (also held to 1.25 V) is missed at ss_cold (1.170 V). At 0.5 mA after power-up the code settles and stays still at every corner. No row of the specification bounds the peak after a release, and the project prints it against 1.45 V. The power-up peak is held to 1.45 V by a project row and is met only at ff_hot.
 
 ## Area
 
