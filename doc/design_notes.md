@@ -686,7 +686,7 @@ The function plot at tt (doc/function_tt.png, `scripts/plot_function.py` on 3745
 
 ## Rejection after a load step
 
-The `load_step` bench now ends with one more step. After the 8 us hold at 0.5 mA that follows the second release, with the code still at 0, the load steps to 10 mA with a 1 us edge and stays there, and 10 mV of 1 MHz ripple runs on the supply from 1 us after the edge. Project rows hold the loop-running rejection and the code span over the last two ripple periods, 2 to 4 us after the edge. The earlier parts of the bench are unchanged, and their figures on the netlists of 500085b match the clean-clone CI run of 3745878. On those netlists (`signoff sim signoff/lynx_rail.toml load_step --corner C`, schematic) the rejection fails at every corner:
+The `load_step` bench now ends with one more step. After the 8 us hold at 0.5 mA that follows the second release, with the code still at 0, the load steps to 10 mA with a 1 us edge and stays there, and 10 mV of 1 MHz ripple runs on the supply from 1 us after the edge. Project rows hold the loop-running rejection and the code span over the last two ripple periods, 2 to 4 us after the edge. The earlier parts of the bench are unchanged, and their figures on the netlists of 500085b match the clean-clone CI run of 3745878. On those netlists (`signoff sim signoff/lynx_rail.toml load_step --corner C`, schematic, and the clean-clone CI run of 1f2431b with the same figures) the rejection fails at every corner:
 
 | Corner | PSR at 1 MHz, 2 to 4 us after the step | Code span | Code |
 |---|---|---|---|
@@ -719,8 +719,8 @@ With 20 uA the code settled before the edge ended at ss_cold and VINT came withi
 Each attempt changed only the servo in `circuits/replica.spice` and ran `signoff sim signoff/lynx_rail.toml BENCH --corner C` on the schematic. None is built.
 
 1. A one-sided boost. An NMOS pair (w 1 um, l 1 um) compares VINT with VOUT, and the excess of the VINT side's current over three quarters of the tail is mirrored 20 times into the integrator's PMOS diode, so it charges SG through the integrator's own mirror. In a DC sweep of its first form it gives 1 uA at 70 mV at every corner. A first form drove SG from an LVT PMOS of its own, which leaked 69 nA at ff_hot and moved VINT less VOUT at 10 mA from -27.8 to -41.3 mV (`replica_dc`). Through the integrator's mirror the offset is back within 0.2 mV, but widening that mirror to 4 um, so that it passes more current, cost 7 mV of the same offset, so it stayed at 1 um. The worst phase margin fell by 0.2 to 0.4 degrees (`loop_gain`) and the quiescent current rose from 309.4 to 313.7 uA. The step's rejection was -28.0 dB at tt, -18.6 dB at ss_cold and -30.8 dB at ff_hot, but the return after the fast release fell to 1.152 V at tt and 1.222 V at ff_hot (1.226 V at ss_cold).
-2. The same pair with a second copy on the VOUT side, which lowers SG through a 20 times NMOS once VINT stands about 60 mV below VOUT. The rejection was -34.9, -17.1 and -39.1 dB, and the return 1.182, 1.167 and 1.274 V at tt, ss_cold and ff_hot. In `function` the code at 5 mA moved by one at ss_cold (still before), the function runs took 1130 to 1230 s of CPU against 640 to 680 s before, and the quiescent current was 315.4 uA.
-3. As 2 with a five-unit tail, raising SG from about 20 mV above VOUT and lowering it from about 80 mV below. The rejection was -36.4, -17.3 and -39.8 dB, the return 1.083, 1.147 and 1.263 V, and the code span in `function` 0 at every corner, with 1000 to 1170 s of CPU a run.
+2. The same pair with a second copy on the VOUT side, which lowers SG through a 20 times NMOS once VINT stands about 60 mV below VOUT. The rejection was -34.9, -17.1 and -39.1 dB, and the return 1.182, 1.167 and 1.274 V at tt, ss_cold and ff_hot. In `function` the code at 5 mA moved by one at ss_cold (still before), and the quiescent current was 315.4 uA.
+3. As 2 with a five-unit tail, raising SG from about 20 mV above VOUT and lowering it from about 80 mV below. The rejection was -36.4, -17.3 and -39.8 dB, the return 1.083, 1.147 and 1.263 V, and the code span in `function` 0 at every corner.
 
 Why the return fails was read on the waveforms of attempt 1 in an earlier form of the bench, which held 10 mA for 4 us before the fast release. At tt the servo had caught up by the release (SG at 0.79 V), so the sink pulled VINT down to 0.24 V. When the load came back, VINT rose 0.56 V in 0.1 us, VHP followed it, VG went to 1.66 V with M0 off, and VOUT fell to 1.148 V. The landed circuit meets that row only because its servo has not caught up 1 us after the step, when the release comes. On the landed netlists that earlier bench form gave 1.184 V at tt and 1.207 V at ff_hot.
 
