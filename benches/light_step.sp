@@ -2,6 +2,7 @@ Lynx-rail light load step from 0.5 to 1 mA with a 10 ns edge
 
 .include $ROOT/circuits/lynx_core.spice
 .include $ROOT/circuits/lynx_rail.spice
+.include $ROOT/circuits/shifter_cosim.spice
 .model shifter_logic d_cosim simulation="$ROOT/build/shifter/lynx_shifter_cosim.so" delay=300p
 
 * SUPPLY AND REFERENCE

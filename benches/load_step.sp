@@ -2,6 +2,7 @@ Lynx-rail from power-up at 0.5 mA with supply ripple, the step to 10 mA, release
 
 .include $ROOT/circuits/lynx_core.spice
 .include $ROOT/circuits/lynx_rail.spice
+.include $ROOT/circuits/shifter_cosim.spice
 .model shifter_logic d_cosim simulation="$ROOT/build/shifter/lynx_shifter_cosim.so" delay=300p
 
 * SUPPLY AND REFERENCE

@@ -2,7 +2,10 @@ Lynx-rail quiescent current at light load
 
 .include $ROOT/circuits/lynx_core.spice
 .include $ROOT/circuits/lynx_rail.spice
-.model shifter_logic d_cosim simulation="$ROOT/build/shifter/lynx_shifter_cosim.so" delay=300p
+
+* The shifter runs on the kit's standard cells, so that its own supply current counts.
+.include $ROOT/circuits/shifter_cells.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
 vsupply vdd_src 0 {vdd}
@@ -12,10 +15,12 @@ rref vref_src vref 1k
 cref vref 0 10p
 
 * CLOCK AND CONTROLS
-* Reset is released at once: from the operating point, code 0 is the settled code at 0.5 mA.
+* From the operating point code 0 is the settled code at 0.5 mA. The operating point
+* leaves the flip-flops in any state, so a 1 ns reset pulse clears them. A longer reset
+* ties VINT to VOUT long enough to move the analog point for microseconds.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_src clk 50
-vrst_n rst_n 0 {vdd}
+vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1.2n 0 1.3n {vdd})
 vfreeze freeze 0 0
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0

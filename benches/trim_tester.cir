@@ -15,6 +15,7 @@ Lynx-rail production trim, one tester insertion
 .include ../circuits/vint_clamp.spice
 .include ../circuits/lynx_core.spice
 .include ../circuits/lynx_rail.spice
+.include ../circuits/shifter_cosim.spice
 .model shifter_logic d_cosim simulation="../build/shifter/lynx_shifter_cosim.so" delay=300p
 
 * TESTER SUPPLY, REFERENCE AND CLOCK

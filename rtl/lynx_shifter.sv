@@ -69,8 +69,23 @@ module lynx_shifter #(
   // up to about 1 us, so adds wait longer. Removes that follow do not cut the wait short.
   assign takeback = remove & last_add & (holdoff_count != 0);
 
+  // CLOCK GATE
+  // Every register holds unless a move is due, a timer runs or the moved window is
+  // open, so the flip-flops see no edge outside those cycles.
+  logic clock_enable;
+  logic gated_clk;
+
+  assign clock_enable = add | remove | (holdoff_count != 0) | (pace_count != 0)
+                      | (stride_count != 0) | (moved_count != 0) | moved;
+
+  lynx_clock_gate clock_gate (
+    .clk      (clk),
+    .enable   (clock_enable),
+    .gated_clk(gated_clk)
+  );
+
   // CODE AND TIMERS
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       code          <= '0;
       holdoff_count <= '0;
@@ -98,7 +113,7 @@ module lynx_shifter #(
   // MOVED WINDOW
   // moved is a flop of its own: it rises with the code at the edge of a move and falls at
   // the MOVED_CYCLES-th edge after the last one, so each move starts a full window again.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       moved       <= 1'b0;
       moved_count <= '0;

@@ -15,6 +15,7 @@ FROZEN_TEMPLATE = ROOT / "benches" / "psr_frozen.cir"
 LOOP_TEMPLATE = ROOT / "benches" / "psr_loop.cir"
 CORE = ROOT / "circuits" / "lynx_core.spice"
 RAIL = ROOT / "circuits" / "lynx_rail.spice"
+SHIFTER = ROOT / "circuits" / "shifter_cosim.spice"
 FROZEN_CELLS = ("lynx_core", "bias", "divider", "vint_clamp")
 
 CODES = range(17)
@@ -207,7 +208,7 @@ def main(argv=None):
 
     # LOOP RUNNING, TRANSIENT
     body = fill(LOOP_TEMPLATE.read_text(), {**load, "root": ROOT})
-    circuits = ngspice_run.circuits_to_include(Path(netlist).read_text(), [CORE, RAIL])
+    circuits = ngspice_run.circuits_to_include(Path(netlist).read_text(), [CORE, RAIL, SHIFTER])
     text = deck("* Lynx-rail supply rejection with the loop running", [header, netlist, *circuits], body)
     stdout = simulate(text, workdir / "psr_loop.cir", "the loop-running rejection")
     for line in loop_report(stdout):

@@ -11,7 +11,8 @@ import ngspice_run  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_FRAGMENT = ROOT / "benches" / "trim_dc.cir"
 SEQUENCE = ROOT / "benches" / "regulation.cir"
-CIRCUITS = [ROOT / "circuits" / "lynx_core.spice", ROOT / "circuits" / "lynx_rail.spice"]
+CIRCUITS = [ROOT / "circuits" / "lynx_core.spice", ROOT / "circuits" / "lynx_rail.spice",
+            ROOT / "circuits" / "shifter_cosim.spice"]
 LOAD_WINDOWS = ("vout_light", "vout_mid", "vout_heavy")
 
 
