@@ -476,3 +476,15 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
      - breaks loop-running PSR after a step
      - Three integrator boosts broke the return at tt, so none is built.
      - ``step_psr_1mhz_loop`` and ``step_code_still``, listed
+   * - L3
+     - With fast devices at 85 C and 1.62 V, M0 nears triode before CEIL rises, and the
+       drawing costs 2 dB.
+     - breaks frozen PSR on the drawn core
+     - Run as a core corner. Three attempts cost margin or the return, so none is built.
+     - ``psr_1mhz_frozen`` in ``signoff/lynx_core.toml``, listed
+   * - L4
+     - On the kit's cells the shifter drew 37.8 uA idle at 100 MHz, which takes the
+       quiescent current past 320 uA.
+     - breaks quiescent_current
+     - A latch clock gate stops the clock while no register can change.
+     - ``quiescent``, with the shifter on cells

@@ -80,6 +80,10 @@ No run failed or timed out, and no simulator error voided a run. In some operati
 
 The smallest remove budget is 0.73 mA at ff_hot_high_passives. There the amplifier's bias current is 9.75 uA against 13.88 uA at ff_hot_low_supply, CEIL trips at 3.37 mA against 4.83 mA, and one segment adds 2.40 mA. The row holds, with the least margin of the four. The worst phase margin, 50.4 deg at ss_cold_high_supply with 50 pF and 0.5 mA, also holds.
 
+## Drawn core
+
+ff_hot_low_supply is also a corner of `signoff/lynx_core.toml`, so CI runs the drawn core's frozen PSR and phase margin there with the present amplifier. The design notes (frozen rejection at fast, hot and low supply) give those results.
+
 ## Not run
 
 - The whole-circuit transients function, load_step, light_step, quiescent and regulation, which take several CPU minutes each.

@@ -727,3 +727,56 @@ Why the return fails was read on the waveforms of attempt 1 in an earlier form o
 At ss_cold the rejection stays near -17 dB even once the replica is back on its operating point. In attempt 3's waveforms VINT is within 3 mV of VOUT and the code holds at 9 through the record, yet VINT carries 4.1 mV peak to peak of ripple, against 15.7 mV in attempt 1's run from the operating point, where VINT stood 12 mV above VOUT and the rejection was -35.5 dB. Why the replica's signal is four times smaller there is not measured.
 
 Seen in these runs and not looked into: with attempts 2 and 3 the peak after the 1 us release in `function` fell from 1.45 to 1.58 V to 1.39 to 1.42 V, and the code at 5 mA at tt held still with the first form of attempt 1 and with attempts 2 and 3.
+
+## Frozen rejection at fast, hot and low supply
+
+`signoff/lynx_core.toml` now has a fourth corner, ff_hot_low_supply (ff, 85 C, 1.62 V, resistors and capacitors low), the crossing of doc/crossings.md that pairs fast devices with the low supply. Both rows of the drawn core run there. On the merged extraction of the netlists of 1f34d31 (`signoff sim signoff/lynx_core.toml psr_frozen --corner ff_hot_low_supply`) the frozen PSR at 1 MHz misses at 10 mA. The schematic columns run the same bench with `--schematic`, which drops the estimated wire loads, and `signoff/lynx_rail.toml psr_frozen` at ff_hot with `--at vdd=1.62`, which keeps them:
+
+| Code at 10 mA | Extracted | Core schematic | Schematic with wire estimates |
+|---|---|---|---|
+| 4 | -24.30 dB | out of range (CEIL high) | out of range (CEIL high) |
+| 5 | -25.07 dB | -26.94 dB | -26.64 dB |
+| 6 | -25.90 dB | -27.91 dB | -27.57 dB |
+| 7 | -26.63 dB | -28.64 dB | -28.24 dB |
+| 8 | -26.42 dB | -28.39 dB | -27.98 dB |
+
+At 0.5 mA the extracted core gives -26.77 dB (code 0), and the phase margin there is 47.1 deg at worst (50 pF, 0.5 mA), so only the 10 mA rejection misses. The 10 MHz stretch figure is -12.7 dB.
+
+### Cause
+
+These were measured in scratch copies of the run folders (operating point and AC at each code):
+
+- M0 runs at the edge of saturation. On the core schematic at code 5 it carries 3.89 mA with 0.265 V across it against a vdsat of 0.257 V, so its gm/gds is 3.4. At code 4 it carries 4.8 mA below its vdsat (0.282 V). CEIL stays low at code 5, although its trip stands for 3.4 mA of M0 at tt. On the first cut the remove-budget bench put the trip at 4.83 mA of M0 at this crossing, where the bias is high (crossings note). That bench was not rerun.
+- Here the VINT path adds to the ripple. With the high-pass capacitor disconnected the extracted core gives -30.6 dB at code 4 and -27.5 dB at code 8, and the core schematic -31.9 dB at code 5. At code 5 VINT carries 0.081 of the supply ripple on the extracted core, against 0.061 on the core schematic.
+- The drawing costs about 2 dB at every code. Removing every extracted capacitor brings code 4 to -25.02 dB, and VG's 1.12 pF of wiring alone accounts for 0.58 dB of that. The remaining 1.1 dB (code 5, -25.83 dB without capacitors against -26.94 dB) comes with the drawn devices, each finger its own transistor. At the same gate voltage the drawn M0 passes 2 % more current than the schematic's 200-finger device. CEIL is low at code 4 on the extracted core (0.774 V on VG) and high on the schematic.
+
+### Attempts
+
+None is built. Attempts 1 and 2 ran in scratch copies of the extracted decks of this corner, of the locked corners, and of the loop-gain bench.
+
+1. A fifth more load share in the amplifier (XLV 2.4 um wide, from 2 um) gave -24.63 dB at code 4 and cost the margin at ff_hot, 50 pF, 10 mA, from 32.1 to 30.0 deg.
+2. Compensation of 3.2 pF (XCC 40 x 40 um, from 50 x 50 um) gave -25.14 dB, but the same margin fell to 26.3 deg, which worsens that listed miss by more than a tenth.
+3. The VINT high-pass corner raised from about 2 to about 3.3 MHz (XRHP 10 um long, from 16.5 um). This was carried through the drawing (DRC and LVS pass) and run whole in a scratch clone of 1f34d31 (`signoff run` on both configurations). The extracted core gave -25.19 dB at code 4 here. Every extracted margin rose, by 2.9 deg at the worst point (35.0 deg), and the frozen PSR at the locked corners fell by 1 to 2 dB but stayed met (-28.1 dB at worst, extracted). On the schematic the loop-running PSR at tt and 10 mA improved from -25.9 to -26.9 dB, code_still and step_code_still were met at every corner, the load step at ff_hot rose from 1.179 to 1.216 V, and the rejection after a step improved to -15.4 to -19.3 dB (from -8.9 to -14.1 dB). But the return after the fast release fell from 1.258 V (met) to 1.153 V at ff_hot and from 1.170 to 1.151 V at ss_cold, and the power-up peak at ff_hot rose from 1.446 V (met) to 1.455 V (it fell to 1.474 V at tt and 1.402 V at ss_cold), so it is left out.
+
+Extracted rejection and margin trade against each other through the compensation, the load share and the high-pass corner. The drawing's 2 dB and M0's saturation at this crossing are what a redrawn core and M0's ceiling must settle.
+
+## Quiescent current with the shifter on cells
+
+The macro's only supply is VDD, so the shifter's standard cells draw from it. The d_cosim model draws nothing, so the quiescent bench now runs the shifter on sky130_fd_sc_hd instead. `scripts/gen_shifter_cells.py` maps rtl/ onto the kit's cells with Yosys (tt liberty, the flow's DONT_USE cells left out) and writes circuits/shifter_cells.spice, and the bench includes it with the kit's cell netlists. Every other bench keeps the co-simulation (circuits/shifter_cosim.spice), which has the same ports.
+
+A scratch deck of the cells alone (1.8 V, 27 C, 100 MHz clock through 50 Ohm, 35 fF on each output, reset for the first 20 ns, average from 1 to 3 us) measured:
+
+| RTL | Cells | Flip-flops | Idle current | LOW held high for 1 us |
+|---|---|---|---|---|
+| without a clock gate | 153 | 38 | 37.8 uA | 61.9 uA |
+| with the clock gate | 170 | 38 and one latch | 0.73 uA | 63.1 uA |
+
+Without the gate the flip-flops' clock pins take almost all of it. A scratch copy of the quiescent bench with the ungated cells gave 353.0 uA against the 320 uA limit.
+
+### Fix
+
+A latch clock gate (rtl/lynx_clock_gate.sv, a latch open while the clock is low, and an AND) feeds both register blocks of the shifter. It opens when a move is due or when the hold-off, pace, stride or moved counter runs, or MOVED is high, which are the only cycles in which a register changes. An Icarus run of the gated and ungated RTL side by side over 250,000 random cycles (fixed seed, with idle runs and resets) gave no mismatch in the code or MOVED, with the gate closed on 77 % of the edges, and the co-simulation tests pass. On the cells the gate closes again once the code is full, although LOW is still high.
+
+### Quiescent bench
+
+The operating point leaves the flip-flops in any state, so the bench clears them with a 1 ns reset pulse. Holding reset for the first 20 ns tied VINT to VOUT long enough that VOUT was still 2.9 mV high over the 1 to 3 us average, and the current read 319.1 uA. With the 1 ns pulse the co-simulated shifter gives 309.4 uA, the same as with no reset, and the cells give 312.2 uA (`signoff sim signoff/lynx_rail.toml quiescent --corner tt` on the netlists of 9b97d83), so the shifter adds about 2.9 uA in the regulator. Why that is more than the 0.73 uA of the cells alone was not measured. In the regulator the clock buffer drives the gate's latch and AND, and the inputs come from the comparators' latches and the clamp flags rather than ideal sources. The figure has no wiring of the shifter, which is not laid out. The run took 794 s of CPU against 202 s with the co-simulation, because the cells add 1,915 transistors.
