@@ -478,13 +478,13 @@ from the runs that the design notes ("Load step with the rejecting enhancer") li
      - ``step_psr_1mhz_loop`` and ``step_code_still``, listed
    * - L3
      - With fast devices at 85 C and 1.62 V, M0 nears triode before CEIL rises, and the
-       drawing costs 2 dB.
+       drawing costs 2 dB (extracted, design notes).
      - breaks frozen PSR on the drawn core
      - Run as a core corner. Three attempts cost margin or the return, so none is built.
      - ``psr_1mhz_frozen`` in ``signoff/lynx_core.toml``, listed
    * - L4
-     - On the kit's cells the shifter drew 37.8 uA idle at 100 MHz, which takes the
-       quiescent current past 320 uA.
+     - On the kit's cells the shifter drew 37.8 uA idle at 100 MHz (schematic, design
+       notes), so the quiescent current passes 320 uA.
      - breaks quiescent_current
      - A latch clock gate stops the clock while no register can change.
      - ``quiescent``, with the shifter on cells
